@@ -1,0 +1,67 @@
+* sampled frequency-locked core: mirror, r_ref, c_in+, eight slices, holds, ota and loop filter
+.subckt funtick_core vdd vss enable low_range ibranch iota share_a reset_a share_b reset_b track transfer vctl
+
+* enable inverter
+xenp enable_b enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xenn enable_b enable vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+
+* branch mirror, fed by the bias sink at ibranch
+xmirror vdd ibranch vr vc mirror
+
+* r_ref with c_r, 5 pF on vr
+xrref vr vss vss rref
+xcr vr vss cap_cmim w=57.68u l=57.68u
+
+* c_in+, ten slice-sized units
+xcin0 vc vss cap_cmim w=36.46u l=36.46u
+xcin1 vc vss cap_cmim w=36.46u l=36.46u
+xcin2 vc vss cap_cmim w=36.46u l=36.46u
+xcin3 vc vss cap_cmim w=36.46u l=36.46u
+xcin4 vc vss cap_cmim w=36.46u l=36.46u
+xcin5 vc vss cap_cmim w=36.46u l=36.46u
+xcin6 vc vss cap_cmim w=36.46u l=36.46u
+xcin7 vc vss cap_cmim w=36.46u l=36.46u
+xcin8 vc vss cap_cmim w=36.46u l=36.46u
+xcin9 vc vss cap_cmim w=36.46u l=36.46u
+
+* c_sw: slice 0 alone in the high range, all eight in the low range
+xslice0 vc plate0 share_a reset_a vss slice
+xslice1 vc plate1 share_b reset_b vss slice
+xslice2 vc plate2 share_b reset_b vss slice
+xslice3 vc plate3 share_b reset_b vss slice
+xslice4 vc plate4 share_b reset_b vss slice
+xslice5 vc plate5 share_b reset_b vss slice
+xslice6 vc plate6 share_b reset_b vss slice
+xslice7 vc plate7 share_b reset_b vss slice
+
+* holds, the r side through an identical path
+xholdc vc hold2_c track transfer vss sample_hold
+xholdr vr hold2_r track transfer vss sample_hold
+
+* ota into r_z and c_out; r_z*c_out = r_ref*c_in+
+xota vdd vss hold2_c hold2_r vctl iota enable ota
+xrz vctl zout vss rref
+xcout0 zout vss cap_cmim w=36.46u l=36.46u
+xcout1 zout vss cap_cmim w=36.46u l=36.46u
+xcout2 zout vss cap_cmim w=36.46u l=36.46u
+xcout3 zout vss cap_cmim w=36.46u l=36.46u
+xcout4 zout vss cap_cmim w=36.46u l=36.46u
+xcout5 zout vss cap_cmim w=36.46u l=36.46u
+xcout6 zout vss cap_cmim w=36.46u l=36.46u
+xcout7 zout vss cap_cmim w=36.46u l=36.46u
+xcout8 zout vss cap_cmim w=36.46u l=36.46u
+xcout9 zout vss cap_cmim w=36.46u l=36.46u
+
+* enable low: vc and c_out discharged
+xdisvc vc enable_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* stacked long switches keep the off leakage into the integrator near 0.01 pA at 85 C
+xdisz1 zout enable_b zmid vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xdisz2 zmid enable_b vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xdisc1 vctl enable_b cmid vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xdisc2 cmid enable_b vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+
+* wire estimates
+cwvc vc vss 20f
+cwvr vr vss 20f
+cwvctl vctl vss 10f
+.ends funtick_core
