@@ -1,0 +1,2 @@
+from .waveform import WaveformError, average, crossings, mean_frequency, periods, read_wrdata
+from .settling import excursion, settle_cycles, settle_time, start_time
