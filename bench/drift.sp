@@ -1,0 +1,37 @@
+Funtick drift at one supply and temperature against 1.2 V and 27 C
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+.include "$ROOT/cells/funtick_core.spice"
+.include "$ROOT/cells/funtick.spice"
+.include "$ROOT/bench/harness.inc"
+.include "$ROOT/bench/near_lock.inc"
+.param v_lock=0.3 vctl_lock=0.6
+.option method=gear reltol=1e-4
+.csparam range_cs={low_range}
+
+vsupply vdd 0 dc {vdd}
+renable vdd enable 1k
+
+* 100 cycles at the slowest corner frequency; the reference point
+* uses the same models with only supply and temperature changed
+.control
+set num_threads=1
+save v(clk)
+if range_cs > 0.5
+  tran 16n 540u
+else
+  tran 2n 67u
+end
+wrdata drift_point.txt v(clk)
+
+option temp=27
+alter vsupply dc=1.2
+alter vload dc=1.2
+if range_cs > 0.5
+  alter vrange dc=1.2
+  tran 16n 540u
+else
+  tran 2n 67u
+end
+wrdata drift_reference.txt v(clk)
+.endc
+.end

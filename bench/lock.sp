@@ -1,0 +1,25 @@
+Funtick locked frequency and power, both ranges
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+.include "$ROOT/cells/funtick_core.spice"
+.include "$ROOT/cells/funtick.spice"
+.include "$ROOT/bench/harness.inc"
+.include "$ROOT/bench/near_lock.inc"
+.param low_range=0 v_lock=0.3 vctl_lock=0.6
+.option method=gear reltol=1e-4
+
+vsupply vdd 0 dc {vdd}
+venable enable 0 dc {vdd}
+
+* 150 cycles at the slowest corner frequency, 1.5 MHz and 187 kHz
+.control
+set num_threads=1
+save v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
+alter vrange dc=0
+tran 2n 100u
+wrdata lock_high.txt v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
+alter @vrange[dc] = vdd_cs
+tran 16n 800u
+wrdata lock_low.txt v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
+.endc
+.csparam vdd_cs={vdd}
+.end

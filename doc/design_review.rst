@@ -1,0 +1,168 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work began. Each
+case below was worked by hand through the plan, and the plan was changed where
+the case held. The right-hand column names the bench or test that covers the
+case in this repository. Benches are in ``bench/`` and run through
+``signoff/funtick.toml`` unless noted. Results of the first transistor-level
+runs are in the README.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the hold tracking vc during share and the OTA reading it, the loop
+       nulls the cycle average of the OTA input. At a duty of 0.5 the low range
+       locks 5.3 % low and the high range 1.1 % low (range ratio near 8.35).
+     - high
+     - Two-stage holds on both sides. hold1 tracks during share, hold2 takes its
+       charge during reset, and the OTA reads only the two hold2 nodes.
+     - ``range_ratio`` at every corner (lock), and the row
+       ``duty_independence`` (review_duty: the core driven by bench phases at
+       share duties of 0.4 and 0.6, both ranges, limit 0.05 % of V_R).
+   * - 2
+     - A PMOS input pair over NMOS diode loads leaves about 50 mV of V_SD at
+       slow_cold with V_R at 0.24 V, so gain and offset are lost.
+     - high
+     - Loads in moderate inversion with large area, input n-well at vdd, and
+       the rule that the input pair keeps 100 mV of V_SD at slow_cold.
+     - ota_op at slow_cold and at -40 C and 1.08 V (input V_SD and DC gain),
+       and the settle rows at slow_cold (step).
+   * - 3
+     - The slice plates trail the ramping vc by R_share·C_slice times the
+       slope, a steady error that moves with R_on over supply and temperature.
+     - medium
+     - R_track·C_hold1 = R_share·C_slice, so hold1 lags as the plates do.
+       R_share·C_slice at most 10 ns at ss, 85 C and 1.08 V.
+     - Rows ``share_time_constant`` (ss, 85 C, 1.08 V) and ``lag_match``
+       (review_switch), the drift rows and ``range_ratio``.
+   * - 4
+     - The OTA's peak output current alone slews C_OUT too slowly at
+       slow_cold, so start-up takes 86 to 128 us.
+     - high
+     - A start-up assist in the OTA adds output current while the two hold2
+       nodes differ by more than its threshold.
+     - ``startup_time`` at every corner (startup), and ota_boost for the
+       assist's current, threshold and idle current.
+   * - 5
+     - The VCO's floor current bypasses ictl, so a step of 5 % of ictl moves
+       the free-running frequency by only 3 to 4 %.
+     - medium
+     - The step is calibrated in the same deck on a free-running VCO copy held
+       at the locked vctl, and the bench fails outside 5.0 ± 0.25 %.
+     - step, both ranges, every corner (``bench/post/step.py`` refuses a
+       calibration outside the band).
+   * - 6
+     - Settling measured against the run's own last periods passes by
+       construction, and negative figures fail a lone maximum.
+     - medium
+     - Final is a mean over cycles that the row does not judge, and figures
+       with nothing to measure print 0.
+     - startup, startup_low, step and bias_start, and ``tests/test_measure.py``
+       (a current that settles late, a run that never settles, zero when
+       already settled).
+   * - 7
+     - Start-up on enable rising was never benched, though it is the normal
+       wake-up of a sleep clock.
+     - medium
+     - startup and bias_start each print a second value from an enable-rising
+       case under the same figure.
+     - ``startup_time`` and ``bias_startup``.
+   * - 8
+     - Dividing the OTA tail by 8 in the low range doubles the loads' share of
+       the offset, and the mismatch bench named no range.
+     - medium
+     - Loads and mirrors sized for offset at the low-range bias, and the
+       mismatch rows run both ranges.
+     - ``mismatch_error`` and ``offset_sigma`` with low_range 0 and 1.
+   * - 9
+     - Covering 0.4·F to 2.5·F over the reachable vctl window needs K_v of 4.3
+       to 6.5 /V, which pushes the crossover to F/29 with too little phase
+       margin.
+     - medium
+     - vctl window 0.4 V to VDD - 0.35 V, average K_v of at least 5.5 /V, and
+       G_m set from the highest K_v so the crossover stays at or below F/40.
+     - vco_tune at the three corners, the step rows at every corner, and the
+       recorded step runs at the corners of the box in ``doc/attempts``.
+   * - 10
+     - The R-side hold refreshes only through R_REF, so its injection residue
+       builds up against the C side.
+     - medium
+     - C_R of at least 5 pF on vr.
+     - The mismatch and drift rows, and the held difference at lock that the
+       lock bench prints (``hold2_error_high_pct`` and ``hold2_error_low_pct``).
+   * - 11
+     - Splitting R_REF from sheet values alone ignores the heads' temperature
+       coefficient and moves the wcs, -40 C residual to +0.46 %.
+     - low
+     - The split is set from sweeps of the kit's own rhigh and rppd cells,
+       heads included, with TC1 centred between wcs and bcs.
+     - rref_tc at tt, slow_cold and fast_hot, and the drift rows.
+   * - 12
+     - No bench's CPU time was known, and the bench list could overrun the CI
+       budget.
+     - low
+     - The CPU time of every bench is measured at tt and the list fitted to
+       the budget.
+     - The CPU time table in the README.
+   * - 13
+     - The cascoded output cannot reach 0.3 V, and leakage into vctl must stay
+       below about 43 pA.
+     - low
+     - vctl window from 0.4 V, and leakage into vc and vctl kept low at 85 C.
+     - ota_swing and ota_leak at fast_hot.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With final taken from the start-up run itself, a reference that never
+       starts (the VCO running at its floor) or any false lock at a steady
+       wrong frequency passes both start-up rows.
+     - high
+     - Final comes from a separate run at the same corner that starts near
+       lock with the bias running (bench presets in the loop, a bench kick
+       into the beta multiplier). A start-up run that ends more than 1 %
+       (frequency) or 2 % (current) away is charged its whole length.
+     - startup, startup_low and bias_start (``bench/post/startup.py``,
+       ``bench/post/bias_start.py``).
+   * - 2
+     - Drift and range ratio could be signed off on the schematic core,
+       though the specification binds them on extracted transistors. Unequal
+       plate wiring after layout moves the ratio outside its band while the
+       schematic shows 8.00.
+     - high
+     - A kind analog configuration for funtick_core runs its extracted
+       netlist in the lock and drift benches, with the other blocks as
+       schematics. The three rows stay open until they pass there.
+     - Not built yet. ``extracted_loop`` in ``signoff/pending``.
+   * - 3
+     - The precharge option cannot work with enable tied high, and a boost
+       comparing vc with vr stays on at lock in the low range, where the
+       ripple exceeds its threshold. The low range was never started from
+       rest.
+     - high
+     - No precharge. The assist compares the two hold2 nodes, which do not
+       move at lock. The low range is started from rest and checked against
+       its own near-lock run.
+     - ota_boost (idle current at balance), and the row ``startup_low``
+       (startup_low).
