@@ -6,8 +6,8 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CONFIG = "signoff/dev_bias.toml"
-RUN_DIR = ROOT / "build/signoff/dev_bias.sim.sweep_gmid/spec/sweep_gmid/tt"
+CONFIG = "tools/sweeps.toml"
+RUN_DIR = ROOT / "build/signoff/sweeps.sim.sweep_gmid/spec/sweep_gmid/tt"
 LENGTHS_UM = [0.13, 0.5, 1.0, 2.0, 5.0, 10.0]
 WIDTH_UM = 1.0
 COLUMNS = ["l_um", "vgs_v", "id_a_per_um", "gm_id_per_v", "gm_gds", "cgg_f_per_um"]
