@@ -1,6 +1,5 @@
 funtick_bias operating point with the branch mirror and the ota diode as loads
 
-.param low_range=0
 .include "$ROOT/cells/core/mirror.spice"
 
 * supply ramp, enable tied to the supply

@@ -4,8 +4,8 @@ Funtick drift at one supply and temperature against 1.2 V and 27 C
 .include "$ROOT/cells/funtick.spice"
 .include "$ROOT/bench/harness.inc"
 .include "$ROOT/bench/near_lock.inc"
-.param v_lock=0.3 vctl_lock=0.6
-.option method=gear reltol=1e-4
+.param v_lock=0.3 vctl_lock=0.56
+.option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e12
 .csparam range_cs={low_range}
 
 vsupply vdd 0 dc {vdd}

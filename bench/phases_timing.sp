@@ -1,6 +1,5 @@
 Funtick phase generator timing and supply current
 .include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-.param low_range=0
 .param period={low_range > 0.5 ? 4u : 0.5u}
 .option method=gear reltol=1e-4
 

@@ -4,8 +4,8 @@ Funtick start-up, high range, from a supply ramp and from enable rising
 .include "$ROOT/cells/funtick.spice"
 .include "$ROOT/bench/harness.inc"
 .include "$ROOT/bench/preset.inc"
-.param low_range=0 v_lock=0.3 vctl_lock=0.6
-.option method=gear reltol=1e-4
+.param low_range=0 v_lock=0.3 vctl_lock=0.56
+.option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e12
 .csparam vdd_cs={vdd}
 
 * supply through its source resistance, 10 us ramp

@@ -4,8 +4,8 @@ Funtick start-up from rest in the low range
 .include "$ROOT/cells/funtick.spice"
 .include "$ROOT/bench/harness.inc"
 .include "$ROOT/bench/preset.inc"
-.param low_range=1 v_lock=0.3 vctl_lock=0.6
-.option method=gear reltol=1e-4
+.param low_range=1 v_lock=0.3 vctl_lock=0.56
+.option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e12
 
 * supply through its source resistance, 10 us ramp, enable tied to it
 vsupply supply 0 pwl(0 0 10u {vdd})

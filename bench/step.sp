@@ -4,10 +4,10 @@ Funtick loop step response, calibrated on a free-running VCO copy
 .include "$ROOT/cells/funtick.spice"
 .include "$ROOT/bench/harness.inc"
 .include "$ROOT/bench/near_lock.inc"
-.param v_lock=0.3 vctl_lock=0.6 v_ictl=0.45
+.param v_lock=0.3 vctl_lock=0.56 v_ictl=0.45
 .param cycle={1/(1.5meg/(1+7*low_range))}
 .param t_step={60*cycle} t_stop={t_step+125*cycle}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e12
 .csparam cycle_cs={cycle} t_step_cs={t_step} t_stop_cs={t_stop} vdd_cs={vdd}
 
 vsupply vdd 0 dc {vdd}

@@ -1,0 +1,124 @@
+Design notes
+============
+
+Each entry records a design failure met while building the first cut, its
+cause and the fix. Figures name the bench and corner that showed them.
+
+Loop and OTA
+------------
+
+OTA transconductance sized a thousand times too small.
+   The first OTA was sized for a transconductance of about 2 nS, from a slip of
+   units in the crossover formula (K_v·G_m·V_R/(2π·C_OUT) at F/50 with
+   C_OUT = 20 pF gives 2.1 uS, not 2.1 nS). It needed a series-parallel current
+   division of about 150 devices and a leakage budget of femtoamperes at vctl,
+   and the gate tunnelling of its 250 um² pull-up mirror, drawn into the diode
+   side only, gave a built-in offset of 3 mV in the high range and 12 mV in the
+   low range.
+   It was replaced by a plain symmetrical OTA with a 100 nA tail and unity
+   output mirrors (1.5 uS at tt in the high range, 0.20 uS in the low range).
+
+Long NMOS devices have almost no threshold.
+   The kit's long-channel NMOS conducts about 20 nA per square at
+   V_GS = 0.1 V (gm/ID tables, L = 10 um), so OTA loads of 50 um² at the
+   low-range bias sat at V_GS of 16 mV at fast_hot and the mirrors copying them
+   failed. The loads and their copies are now long and narrow (W = 0.6 um,
+   L = 36 um), which keeps V_GS above 0.1 V at fast_hot in the low range.
+
+Systematic OTA offset from the turn-round mirror.
+   The copy of the right-hand load ran at 0.7 V of V_DS against 0.14 V on its
+   diode and carried a third more current, a systematic offset of 5 mV. A
+   cascode on the copy, biased like the output cascode, brings its drain to
+   the loads' voltage, and the balance error fell to 0.4 mV at tt.
+
+Assist leakage through an NMOS output mirror.
+   The first pull-down assist drove a wide NMOS at out from a node held 20 mV
+   above vss, which leaked 10 nA at tt. The assist now passes its excess
+   current through a PMOS copy into a diode of the kit's highest-threshold
+   NMOS (L = 0.13 um), so the idle output device only mirrors the PMOS copy's
+   leakage. At fast_hot the two idle assist paths still leak 1 to 3 nA, which
+   is an offset of about 1 mV in the high range and 3 mV in the low range.
+   This is open.
+
+Wide single fingers leave the model's range.
+   A PMOS of W = 105.6 um written as one finger carried a seventh of the
+   current of sixteen 6.6 um fingers, and W = 20 um carried 15 % less than
+   four 5 um fingers. Devices wider than about 10 um are now written with ng
+   fingers of at most 10 um.
+
+VCO and phase generator
+-----------------------
+
+Phase gaps collapsed with rail-gated starving devices
+   The first gap delays were starved inverters whose long starving devices had their gates at the rails.
+   The channel charge of those devices sits on the inner node and was shared onto the small output node
+   at each edge, so the delay fell to under 1 ns whatever the channel length. The gap delays are now plain
+   long-channel inverters (W = 0.15 um, L = 4 um), which gave 8.5 to 12.5 ns at tt, slow_cold and fast_hot.
+
+Phase generator over its current budget
+   The first generator used long inverters with wide pmos and large output drivers, and drew 0.79 uA at
+   2 MHz. The drivers were reduced to inverters sized for the switch loads and the gap inverters narrowed,
+   which brought the current to 0.49 uA at tt.
+
+VCO top of range too low
+   With a 1:4 output mirror from the pair load, the high range saturated at 3.4 MHz at vctl = 0.85 V, because
+   the input pair was fully switched. The output device was widened to a 1.75:4 ratio, which gave 5.2 MHz at tt.
+   The fast_hot corner still reaches only 4.3 MHz at vdd - 0.35 V.
+
+Operating point at slow_cold
+   The tuning bench put an initial condition on one ring node and failed at slow_cold ("timestep too small"
+   at the operating point). Every point now starts from the disabled state with enable rising after 20 ns
+   through 1 kOhm, which needs no initial condition, and the bench runs at every corner.
+
+Floor current did not follow the range
+   The floor mirror fed ictl directly, so the range switch on the pair load never divided it, and the low
+   range ran at 570 kHz with vctl at 0 V and 0.4 V. The floor is now an nmos sink on the pair load node
+   (pgm), mirrored from the tail diode, so the eight-unit load divides it with the pair current. At tt the
+   low range is one eighth of the high range within 0.4 % from 0 V to 0.5 V.
+
+Ring frequency not proportional to ictl
+   With L = 0.5 um inner devices the ring's frequency per nanoampere fell by 11 % from 25 nA to 400 nA,
+   because the inner devices' own resistance added a delay that does not scale with the current. Minimum
+   length inner devices hold it within 2 %, and the output mirror was cut to 0.9/4 because the ring is
+   faster per nanoampere.
+
+Range ratio off by 4 to 5 % in the upper window
+   At tt the low range runs 4 to 5 % above one eighth of the high range from vctl = 0.6 V upwards. The
+   mirrors run in weak inversion, where the drain voltage moves the current strongly, and their diode
+   voltages drop by about 75 mV when the unit current falls by eight. The pmos starving leg (xpbn into
+   xpbp) carries 1.39 times ictl in the high range and 1.64 times in the low range. Lengthening the mirrors
+   to 4 um or biasing the pmos starving devices straight from pgm moved the error to -6 %. The locked
+   frequency does not depend on it, since the loop sets vctl in each range, so it is left as it is.
+
+Coverage at ff and -40 C
+   With the floor at 8 % of the tail, the frequency at vctl = 0.4 V reached 1.3 MHz at ff, -40 C and
+   1.32 V, because the reference current spreads by more than two over the corners. The floor sink was
+   lengthened to 16 um (about 4 % of the tail) and the output mirror widened, which gives 0.78 MHz there
+   and 5.6 MHz at the top of the window at ss, 85 C and 1.08 V.
+
+Bias
+----
+
+NMOS pair in weak inversion.
+   The first beta multiplier used a wide NMOS pair. Its diode sat at 52 mV at
+   fast_hot, below saturation, and ibranch came out 50 % high. The pair moved
+   to PMOS, whose weak-inversion gate voltage is near 0.3 V.
+
+Iota drain switches.
+   Open drain switches on the low-range iota fingers leaked about 1 nA at tt
+   and 20 nA at fast_hot, so the iota ratio fell to 4. An off finger now has
+   its gate pulled to vss and a minimum-length source switch open.
+
+Simulation time of the bias.
+   The bias was first written with one instance for each unit (94 devices),
+   which every time step of a whole-circuit run evaluates. Units are now
+   fingers of one instance (28 devices) with the same currents at the three
+   corners (bias_dc).
+
+Benches
+-------
+
+Initial conditions on a port net are ignored.
+   ``.ic v(xdut.xcore.vctl)`` was dropped with a warning, because vctl is a
+   port of funtick_core and the net is named ``xdut.vctl``. The near-lock
+   conditions now name the top-level net.
