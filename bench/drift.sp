@@ -11,15 +11,15 @@ Funtick drift at one supply and temperature against 1.2 V and 27 C
 vsupply vdd 0 dc {vdd}
 renable vdd enable 1k
 
-* 100 cycles at the slowest corner frequency; the reference point
+* 120 cycles at the slowest corner frequency; the reference point
 * uses the same models with only supply and temperature changed
 .control
 set num_threads=1
 save v(clk)
 if range_cs > 0.5
-  tran 16n 540u
+  tran 16n 640u 0 20n
 else
-  tran 2n 67u
+  tran 2n 80u 0 5n
 end
 wrdata drift_point.txt v(clk)
 
@@ -28,9 +28,9 @@ alter vsupply dc=1.2
 alter vload dc=1.2
 if range_cs > 0.5
   alter vrange dc=1.2
-  tran 16n 540u
+  tran 16n 640u 0 20n
 else
-  tran 2n 67u
+  tran 2n 80u 0 5n
 end
 wrdata drift_reference.txt v(clk)
 .endc

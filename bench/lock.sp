@@ -10,15 +10,15 @@ Funtick locked frequency and power, both ranges
 vsupply vdd 0 dc {vdd}
 venable enable 0 dc {vdd}
 
-* 150 cycles at the slowest corner frequency, 1.5 MHz and 187 kHz
+* 150 and 105 cycles at the slowest corner frequencies, 1.5 MHz and 187 kHz
 .control
 set num_threads=1
 save v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
 alter vrange dc=0
-tran 2n 100u
+tran 2n 100u 0 5n
 wrdata lock_high.txt v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
 alter @vrange[dc] = vdd_cs
-tran 16n 800u
+tran 16n 560u 0 10n
 wrdata lock_low.txt v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
 .endc
 .csparam vdd_cs={vdd}

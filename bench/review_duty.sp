@@ -42,13 +42,14 @@ foreach duty 40 60
   alter @vreset[pulse] = [ 0 $&vdd_cs $&reset_start 1n 1n $&reset_width $&period_cs ]
   alter @vtransfer[pulse] = [ 0 $&vdd_cs $&reset_start 1n 1n $&transfer_width $&period_cs ]
   tran 2n $&settle
-  meas tran difference avg par('v(xcore.hold2_c)-v(xcore.hold2_r)') from=$&window to=$&settle
+  let held = v(xcore.hold2_c) - v(xcore.hold2_r)
+  meas tran difference avg held from=$&window to=$&settle
   meas tran reference avg v(xcore.vr) from=$&window to=$&settle
-  let difference_$duty = difference
-  let reference_$duty = reference
+  set difference_$duty = "$&difference"
+  set reference_$duty = "$&reference"
 end
-let shift = 100*(difference_60 - difference_40)/reference_40
-let difference_mv = 1000*difference_40
+let shift = 100*($difference_60 - $difference_40)/$reference_40
+let difference_mv = 1000*$difference_40
 echo "difference_mv = $&difference_mv"
 echo "shift_pct = $&shift"
 .endc

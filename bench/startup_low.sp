@@ -9,7 +9,7 @@ Funtick start-up from rest in the low range
 
 * supply through its source resistance, 10 us ramp, enable tied to it
 vsupply supply 0 pwl(0 0 10u {vdd})
-rsupply supply vdd 10
+rsupply supply vdd 1
 renable vdd enable 1k
 
 .control
@@ -17,12 +17,12 @@ set num_threads=1
 save v(clk)
 
 * from rest
-tran 16n 1000u uic
+tran 16n 1000u 0 20n uic
 wrdata startup_low_ramp.txt v(clk)
 
 * final: a separate run from near lock with the bias running
 alter vpreset_on dc=1
-tran 16n 320u
+tran 16n 320u 0 20n
 wrdata startup_low_reference.txt v(clk)
 .endc
 .end

@@ -122,3 +122,17 @@ Initial conditions on a port net are ignored.
    ``.ic v(xdut.xcore.vctl)`` was dropped with a warning, because vctl is a
    port of funtick_core and the net is named ``xdut.vctl``. The near-lock
    conditions now name the top-level net.
+
+Whole-circuit transients stop with "timestep too small".
+   Runs of the whole oscillator stopped at random times with ngspice's
+   "timestep too small", naming a node held near a rail by a device in deep
+   triode (share_a, track, plate0, enable_b in the bias). The time of failure
+   moves with every change of options, so no single device is at fault.
+   Tighter or looser tolerances, gmin and rshunt changes, backward Euler and
+   more iterations a step did not remove it, and the failure stayed in the
+   enable net when the gates on enable_b were removed. Two changes made the
+   runs complete: a largest step of 5 ns (high range) and 20 ns (low range),
+   so that no step is taken across a whole flat part of the cycle, and a
+   supply source resistance of 1 ohm rather than 10 ohm in the start-up
+   benches. The cause is not understood, and a run that still stops is
+   listed in ``signoff/pending``.

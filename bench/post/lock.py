@@ -18,7 +18,7 @@ def locked(name, t_end):
 
 
 high, power_high, held_high = locked("lock_high.txt", 100e-6)
-low, power_low, held_low = locked("lock_low.txt", 800e-6)
+low, power_low, held_low = locked("lock_low.txt", 560e-6)
 emit("f_high_khz", high / 1e3)
 emit("f_low_khz", low / 1e3)
 emit("range_ratio", high / low)

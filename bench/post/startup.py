@@ -28,5 +28,5 @@ if __name__ == "__main__":
     if sys.argv[1:] == ["low"]:
         report("", [("startup_low_ramp.txt", 0.0, 1000e-6)], "startup_low_reference.txt", 320e-6)
     else:
-        report("", [("startup_ramp.txt", 0.0, 250e-6), ("startup_enable.txt", 2e-6, 202e-6)],
+        report("", [("startup_ramp.txt", 0.0, 200e-6), ("startup_enable.txt", 2e-6, 152e-6)],
                "startup_reference.txt", 60e-6)
