@@ -3,3 +3,6 @@
 + v(xdut.xcore.xholdc.hold1)={v_lock} v(xdut.xcore.hold2_c)={v_lock}
 + v(xdut.xcore.xholdr.hold1)={v_lock} v(xdut.xcore.hold2_r)={v_lock}
 + v(xdut.vctl)={vctl_lock} v(xdut.xcore.zout)={vctl_lock}
+
+* a 10 fC kick into the ring, because the operating point leaves it balanced
+ikick 0 xdut.xvco.ring0 pulse(0 2u 1n 1n 1n 5n 1)

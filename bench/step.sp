@@ -18,6 +18,7 @@ xcopy vdd 0 enable low_range vctl_copy clk_copy funtick_vco
 xcopy_phases vdd 0 enable low_range clk_copy sa_copy ra_copy sb_copy rb_copy tr_copy tf_copy funtick_phases
 xcopy_load clk_copy_buffered clk_copy vdd_load 0 sg13g2_inv_1
 ccopy_wire clk_copy 0 20f
+ikick_copy 0 xcopy.ring0 pulse(0 2u 1n 1n 1n 5n 1)
 
 * copy's vctl follows the loop, then is held from just before the step
 .model hold_switch sw vt=1 vh=0.1 ron=1k roff=1e15

@@ -109,3 +109,13 @@ def test_start_time_counts_from_start():
     edges = clock_edges("square_2mhz.txt")
     assert start_time(edges, 500e-9, 0.01, 0.0) == pytest.approx(100e-9, abs=1e-12)
     assert start_time(edges, 250e-9, 0.01, 0.0) is None
+
+
+def test_lock_check_refuses_a_moving_clock():
+    from measure import locked_frequency
+    edges = clock_edges("step_one_lobe.txt")
+    with pytest.raises(WaveformError):
+        locked_frequency(edges, tolerance=1e-3)
+    with pytest.raises(WaveformError):
+        locked_frequency(clock_edges("square_2mhz.txt"))
+    assert locked_frequency(edges[-60:], cycles=16) == pytest.approx(2.0e6, rel=1e-6)

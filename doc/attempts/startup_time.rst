@@ -1,0 +1,38 @@
+startup_time and startup_low
+============================
+
+Both rows need a whole-circuit transient from a supply ramp, and these runs
+stop with ngspice's "timestep too small" before the loop locks. Each attempt
+below was run with ``signoff sim signoff/funtick.toml startup --corner tt`` on
+copies of the deck that differed only in the named change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result at tt
+   * - 1
+     - gear, reltol 1e-3, supply source resistance 10 ohm
+     - stops at 15.7 us (ramp case), node xdut.xbias.enable_b
+   * - 2
+     - as 1 with gmin 1e-10, rshunt 1e12, itl4 100; then reltol 1e-4
+     - stops at 15.7 us and at 43.6 us, same node
+   * - 3
+     - largest step 4 ns; vntol 1e-4; abstol 1e-11 or 1e-14; chgtol 1e-16;
+       trtol 1; maxord 1; KLU in place of Sparse; 20 fF or 1 Mohm on enable_b
+     - stops between 10 and 55 us, same node
+   * - 4
+     - start-up stack gates moved from enable_b to vss behind one switch; the
+       clamps on enable_b removed
+     - stops at 13 us on enable_b, or on the enable pin without the clamps
+   * - 5
+     - supply source resistance 0.01 ohm, 0.1 ohm, 1 ohm
+     - the first 60 us complete at 0.01 and 1 ohm and stop at 38.5 us at
+       0.1 ohm; with 1 ohm and 200 us the ramp case completed, and the enable
+       and reference cases stopped near 56 us
+
+The ramp case that completed shows the loop locking about 150 cycles after
+the ramp, with an overshoot to 5 MHz while the assist is active. The failure
+is numerical and its cause is not found. The rows stay in
+``signoff/pending``.

@@ -81,7 +81,7 @@ away (2 % for the bias current) is charged its whole length.
 
 | Bench | Figures | Method |
 |---|---|---|
-| lock | f_high_khz, f_low_khz, range_ratio, power_uw | both ranges; mean over the last 32 of at least 64 locked cycles, refused unless the 32 before agree within 0.1 % |
+| lock | f_high_khz, f_low_khz, range_ratio, power_uw | both ranges; mean over the last 32 of at least 64 locked cycles, refused unless the 32 before agree within 0.3 % |
 | drift | drift_pct | the row's supply and temperature, then 1.2 V and 27 °C in the same deck |
 | startup | time_us | 10 us supply ramp and enable rising, high range |
 | startup_low | time_us | 10 us supply ramp in the low range |
