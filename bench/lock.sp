@@ -5,7 +5,7 @@ Funtick locked frequency and power, both ranges
 .include "$ROOT/bench/harness.inc"
 .include "$ROOT/bench/near_lock.inc"
 .param low_range=0 v_lock=0.3 vctl_lock=0.56
-.option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e12
+.option method=gear reltol=1e-4 gmin=1e-10 rshunt=1e12
 
 vsupply vdd 0 dc {vdd}
 venable enable 0 dc {vdd}

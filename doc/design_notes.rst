@@ -135,4 +135,8 @@ Whole-circuit transients stop with "timestep too small".
    so that no step is taken across a whole flat part of the cycle, and a
    supply source resistance of 1 ohm rather than 10 ohm in the start-up
    benches. The cause is not understood, and a run that still stops is
-   listed in ``signoff/pending``.
+   listed in ``signoff/pending``. Low-range runs stop far more often than
+   high-range runs, and there the named nodes sit next to the bias's
+   low-range iota finger, whose source switch and gate clamp leave the node
+   between them floating on leakage alone. Removing such floating nodes is
+   the next step.

@@ -52,8 +52,8 @@ First review
      - high
      - A start-up assist in the OTA adds output current while the two hold2
        nodes differ by more than its threshold.
-     - ``startup_time`` at every corner (startup), and ota_boost for the
-       assist's current, threshold and idle current.
+     - ``startup_time`` at every corner (startup), and ota_assist for the
+       assist's current.
    * - 5
      - The VCO's floor current bypasses ictl, so a step of 5 % of ictl moves
        the free-running frequency by only 3 to 4 %.
@@ -120,7 +120,9 @@ First review
        below about 43 pA.
      - low
      - vctl window from 0.4 V, and leakage into vc and vctl kept low at 85 C.
-     - ota_swing and ota_leak at fast_hot.
+     - ota_range at the three corners (rows ``vctl_window_top`` and
+       ``vctl_window_bottom``, and the balance current at out, which contains
+       the idle assist's leakage).
 
 Second review
 -------------
@@ -144,7 +146,9 @@ Second review
        into the beta multiplier). A start-up run that ends more than 1 %
        (frequency) or 2 % (current) away is charged its whole length.
      - startup, startup_low and bias_start (``bench/post/startup.py``,
-       ``bench/post/bias_start.py``).
+       ``bench/post/bias_start.py``). bias_startup is met at the three
+       corners. The start-up runs still stop in ngspice before they end, so
+       startup_time is open (``doc/attempts/startup_time.rst``).
    * - 2
      - Drift and range ratio could be signed off on the schematic core,
        though the specification binds them on extracted transistors. Unequal
@@ -164,5 +168,6 @@ Second review
      - No precharge. The assist compares the two hold2 nodes, which do not
        move at lock. The low range is started from rest and checked against
        its own near-lock run.
-     - ota_boost (idle current at balance), and the row ``startup_low``
-       (startup_low).
+     - ota_assist (assist current at 100 mV of held difference), ota_range
+       (balance current at out), and the row ``startup_low`` (startup_low),
+       which is open while its run stops in ngspice.
