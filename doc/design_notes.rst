@@ -140,3 +140,23 @@ Whole-circuit transients stop with "timestep too small".
    low-range iota finger, whose source switch and gate clamp leave the node
    between them floating on leakage alone. Removing such floating nodes is
    the next step.
+
+The ring stayed still after the operating point.
+   At ff, -40 C and 1.08 V the drift bench's ring sat at its balanced
+   operating point for the whole run, with clk high. The near-lock benches
+   now put a 10 fC current kick into the first ring node, as noise would.
+
+A lock check of 0.1 % refused locked runs.
+   The lock check compares the mean frequency of the last 32 cycles with the
+   32 before. At slow_cold the period still wanders by about ±0.2 % from cycle
+   to cycle after lock, so a 0.1 % check refused runs that had locked. The
+   check is now 0.3 %, still five times tighter than the drift limit. The
+   same wander keeps the periods out of the 0.2 % band of the settle rows.
+
+Leakage at 85 C on the fast corner.
+   At fast_hot the low range holds its sampled difference 2.7 % away from
+   V_R (lock bench), the held difference moves by 0.32 % between share duties
+   of 0.4 and 0.6, and drift reaches -3.5 %. The OTA's idle assist leaks 1 to
+   3 nA at fast_hot, an input offset of about 3 mV at the low range's
+   transconductance, and the VCO's low-range floor gains an undivided current.
+   These are open and are the next design work.

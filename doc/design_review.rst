@@ -92,8 +92,10 @@ First review
      - medium
      - vctl window 0.4 V to VDD - 0.35 V, average K_v of at least 5.5 /V, and
        G_m set from the highest K_v so the crossover stays at or below F/40.
-     - vco_tune at the three corners, the step rows at every corner, and the
-       recorded step runs at the corners of the box in ``doc/attempts``.
+     - vco_tune at the three corners (rows ``vco_gain``, ``vco_cover_low``,
+       ``vco_cover_high``) and the step rows at every corner. The step runs
+       at the corners of the box outside CI are not run yet
+       (``step_box_runs`` in ``signoff/pending``).
    * - 10
      - The R-side hold refreshes only through R_REF, so its injection residue
        builds up against the C side.

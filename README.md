@@ -43,7 +43,36 @@ yet.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is extracted yet) and were
+made on 2026-12-23. The lock figures come from `signoff sim
+signoff/funtick.toml lock --corner C` with the committed deck; every other
+figure comes from the sign-off run `signoff run signoff/funtick.toml` of the
+same day. A figure marked "stopped" was not measured because its ngspice run
+stopped with "timestep too small" (see the design notes). Rows not met are
+listed in `signoff/pending` with their reasons.
+
+| Figure | Specification | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| High-range frequency (kHz) | 1940 to 2060 at tt, 1500 to 2700 | 1985.3 | 1621.5 | 2428.6 |
+| Low-range frequency (kHz) | | 248.06 | 202.82 | 298.25 |
+| Range ratio | 7.96 to 8.04 | 8.003 | 7.995 | 8.143 |
+| Power, high range (uW) | at most 20 at tt | 9.50 | 5.51 | 14.35 |
+| Drift, high range (%) | ±1.5 | -0.63 to -0.25 (one point stopped) | -0.39 to -0.12 (one point not locked) | -1.86 to +0.19 |
+| Drift, low range (%) | ±1.5 | stopped | -0.37 to -0.11 (two points stopped) | -3.50 to +0.56 (one point stopped) |
+| Mismatch error, 3σ (%) | ±1.5 | high range -0.96 to +0.66, low range -1.29 to +0.87 (100 samples each) | | |
+| OTA offset σ (mV, stretch) | at most 1 | 0.59 high range, 0.92 low range | | |
+| Start-up, high and low range | at most 100 us | stopped | stopped | stopped |
+| Step, high range: settle (cycles), excursion (%) | at most 60, at most 30 | stopped | 136, 0 | 203, 37 |
+| Step, low range | at most 60, at most 30 | stopped | stopped | stopped |
+| Bias start-up (us), ramp and enable | at most 50 | 0, 2.4 | 0, 2.8 | stopped |
+
+Block figures from the same run: OTA transconductance 1.57 uS (high range)
+and 0.20 uS (low range) at tt, gain 69 dB at tt and 45 dB at fast_hot in the
+low range, input V_SD at least 230 mV; share switch time constant 2.06 ns at
+ss, 85 °C and 1.08 V; held difference moving by 0.016 % (high range) and
+0.043 % (low range) of V_R between share duties of 0.4 and 0.6 at tt, but
+0.318 % at fast_hot in the low range; non-overlap gaps 8.5 to 12.5 ns; VCO
+floor 0.17 to 0.195 F against 0.2 F.
 
 ## Use
 
@@ -90,4 +119,33 @@ away (2 % for the bias current) is charged its whole length.
 | mismatch | error_pct, offset_mv | fixed-seed DC runs of the OTA and the branch mirror |
 | review_duty, review_switch, rref_tc, ota_op, ota_range, vco_tune, phases_timing | see the design review | block decks for the review's cases |
 
-CPU_TABLE
+### CPU time
+
+The table below is `python3 tools/run_times.py` on the sign-off run of
+2026-12-23. Each run is one single-threaded ngspice process, and signoff
+runs at most eight at a time on eight cores, so a run's span is close to its
+CPU time. Runs that stopped early in ngspice are short (the step run at tt,
+for example), so these times understate the finished benches.
+
+| Bench | Runs | One run at tt (s) | All runs (s) |
+|---|---|---|---|
+| bias_start | 3 | 7 | 20 |
+| drift | 24 | 369 | 8795 |
+| lock (reltol 1e-3, low range stopped at tt) | 3 | 260 | 1234 |
+| lock (reltol 1e-4, as committed; spans measured with more runs than cores) | 3 | 1059 | 3150 |
+| mismatch | 200 | 13 | 4437 |
+| ota_op | 6 | 1 | 9 |
+| ota_range | 6 | 0 | 2 |
+| phases_timing | 6 | 19 | 453 |
+| review_duty | 6 | 55 | 1174 |
+| review_switch | 4 | 1 | 3 |
+| startup | 3 | 484 | 1214 |
+| startup_low | 3 | 54 | 240 |
+| step | 6 | 29 | 6603 |
+| vco_tune | 6 | 77 | 512 |
+
+The whole sign-off run took 57 minutes on eight cores, against an aim of 30.
+About 74 single-core minutes of it are the 200 mismatch samples, each of
+which spends most of its 13 s loading the kit's models, and the drift bench
+takes 147. Runs that complete instead of stopping will lengthen the step and
+start-up benches.
