@@ -19,19 +19,19 @@ yet.
 ## Block diagram
 
 ```
- vdd ──┬──────────────────────────────────────────────────────────────────────┐
-       │ funtick_bias        funtick_core                                     │
-       │ ┌──────────┐ibranch┌──────────────────────────────────────────────┐  │
-       │ │ beta     ├──────►│ mirror ── vr: R_REF ∥ C_R ── hold ─► hold2_r │  │
-       │ │ multiplier iota  │        └─ vc: C_IN+, 8 slices ─ hold ─► hold2_c │
-       │ │ start-up ├──────►│        OTA(hold2_c, hold2_r) ─► R_Z + C_OUT ─┼──┼─ vctl
-       │ └──────────┘       └──────────────────────▲───────────────────────┘  │
-       │                         share, reset, track, transfer                │
-       │                    ┌────────────────┐   ┌──────────────────────────┐ │
-       │                    │ funtick_phases │◄──┤ funtick_vco              │◄┘
-       │                    └────────────────┘   │ vctl → ictl, ring, buffer├──► clk
-       │                                         └──────────────────────────┘
- enable, low_range: static pins to every block
+ funtick_bias         funtick_core
+ +------------+ ibranch +--------------------------------------------------+
+ | beta       |-------->| mirror -> vr: R_REF, C_R -> hold -> hold2_r      |
+ | multiplier |  iota   |        -> vc: C_IN+, slices -> hold -> hold2_c   |
+ | start-up   |-------->| OTA(hold2_c, hold2_r) -> R_Z + C_OUT             |--+ vctl
+ +------------+         +--------------------------------------------------+  |
+                            ^ share, reset, track, transfer                   |
+                         +--+---------------+    +-----------------+          |
+                         | funtick_phases   |<---| funtick_vco     |<---------+
+                         +------------------+    | vctl -> ictl,   |
+                                                 | ring, buffer    |---> clk
+                                                 +-----------------+
+ vdd, vss, enable and low_range go to every block
 ```
 
 | Port | Direction | Description |
