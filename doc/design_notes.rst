@@ -22,8 +22,11 @@ Long NMOS devices have almost no threshold.
    The kit's long-channel NMOS conducts about 20 nA per square at
    V_GS = 0.1 V (gm/ID tables, L = 10 um), so OTA loads of 50 um² at the
    low-range bias sat at V_GS of 16 mV at fast_hot and the mirrors copying them
-   failed. The loads and their copies are now long and narrow (W = 0.6 um,
-   L = 36 um), which keeps V_GS above 0.1 V at fast_hot in the low range.
+   failed. The loads and their copies are now long and narrow (W/L = 0.017),
+   which keeps V_GS above 0.1 V at fast_hot in the low range. At
+   W = 0.6 um and L = 36 um the loads still set most of the offset (sigma
+   0.75 mV high range, 0.94 mV low range, 20 samples), so they were doubled in
+   both dimensions to 1.2 um by 72 um (0.46 mV and 0.56 mV).
 
 Systematic OTA offset from the turn-round mirror.
    The copy of the right-hand load ran at 0.7 V of V_DS against 0.14 V on its
