@@ -144,7 +144,7 @@ for example), so these times understate the finished benches.
 | step | 6 | 29 | 6603 |
 | vco_tune | 6 | 77 | 512 |
 
-The whole sign-off run took 57 minutes on eight cores, against an aim of 30.
+The whole sign-off run took 57 minutes on eight cores, and 52 minutes (377 single-core minutes) in a clean-clone `.ci/run`, against an aim of 30.
 About 74 single-core minutes of it are the 200 mismatch samples, each of
 which spends most of its 13 s loading the kit's models, and the drift bench
 takes 147. Runs that complete instead of stopping will lengthen the step and
