@@ -1,19 +1,9 @@
 OTA offset and branch-mirror ratio, one mismatch sample
-.param iota_bias={100n/(1+7*low_range)} v_r=0.3
+.param v_r=0.3
 .option method=gear reltol=1e-6 abstol=1e-15
 .csparam v_r_cs={v_r}
 
-vsupply vdd 0 dc {vdd}
-venable enable 0 dc {vdd}
-
-* ota with its inputs around v_r and out held mid-window
-vcommon common 0 dc {v_r}
-vdifference inp common dc 0
-rinn common inn 1
-vout out 0 dc 0.6
-vnegative negative 0 dc -100
-riota iota negative {100/iota_bias}
-xota vdd 0 inp inn out iota enable ota
+.include "$ROOT/bench/ota_harness.inc"
 
 * branch mirror with both branches held at v_r
 ibranch pgate 0 dc 1.2u

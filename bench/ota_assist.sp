@@ -1,16 +1,8 @@
 OTA output current over the held difference, with the start-up assist
-.param iota_bias={100n/(1+7*low_range)} v_r=0.3
+.param v_r=0.3
 .option method=gear abstol=1e-14
 
-vsupply vdd 0 dc {vdd}
-venable enable 0 dc {vdd}
-vcommon common 0 dc {v_r}
-vdifference inp common dc 0
-rinn common inn 1
-vout out 0 dc 0.6
-vnegative negative 0 dc -100
-riota iota negative {100/iota_bias}
-xota vdd 0 inp inn out iota enable ota
+.include "$ROOT/bench/ota_harness.inc"
 
 .control
 set num_threads=1

@@ -1,19 +1,9 @@
 OTA operating point, transconductance and gain with the inputs at the lowest V_R
-.param iota_bias={100n/(1+7*low_range)} v_r=0.2
+.param v_r=0.2
 .option method=gear reltol=1e-6 abstol=1e-15
 .csparam iota_cs={iota_bias}
 
-vsupply vdd 0 dc {vdd}
-venable enable 0 dc {vdd}
-
-* inputs at v_r, out held mid-window
-vcommon common 0 dc {v_r}
-vdifference inp common dc 0
-rinn common inn 1
-vout out 0 dc 0.6
-vnegative negative 0 dc -100
-riota iota negative {100/iota_bias}
-xota vdd 0 inp inn out iota enable ota
+.include "$ROOT/bench/ota_harness.inc"
 
 .control
 set num_threads=1

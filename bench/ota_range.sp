@@ -1,17 +1,9 @@
 OTA output range and balance current at out
-.param iota_bias={100n/(1+7*low_range)} v_r=0.3
+.param v_r=0.3
 .option method=gear abstol=1e-14
 .csparam vdd_cs={vdd}
 
-vsupply vdd 0 dc {vdd}
-venable enable 0 dc {vdd}
-vcommon common 0 dc {v_r}
-vdifference inp common dc 0
-rinn common inn 1
-vout out 0 dc 0.6
-vnegative negative 0 dc -100
-riota iota negative {100/iota_bias}
-xota vdd 0 inp inn out iota enable ota
+.include "$ROOT/bench/ota_harness.inc"
 
 * the range is where 10 mV of input still gives half the current it gives mid-window
 .control

@@ -60,5 +60,6 @@ tran 2n $&t_stop_cs 0 $&tmax_cs
 wrdata step.txt v(clk) v(clk_copy)
 echo "step_volts = $&amplitude"
 echo "step_time_s = $&t_step_cs"
+echo "step_stop_s = $&t_stop_cs"
 .endc
 .end

@@ -2,7 +2,12 @@ Design notes
 ============
 
 Each entry records a design failure met while building the first cut, its
-cause and the fix. Figures name the bench and corner that showed them.
+cause and the fix. Figures name the bench and corner that showed them, run
+with ``signoff sim signoff/funtick.toml BENCH --corner CORNER``. Figures
+marked "DC sweep" come from short DC sweeps of the OTA alone (its output held
+at 0.6 V, the inputs swept by ±100 mV) that were run while designing and are
+not kept, because ota_op, ota_range and ota_assist now cover the same
+quantities.
 
 Loop and OTA
 ------------
@@ -21,32 +26,35 @@ OTA transconductance sized a thousand times too small.
 Long NMOS devices have almost no threshold.
    The kit's long-channel NMOS conducts about 20 nA per square at
    V_GS = 0.1 V (gm/ID tables, L = 10 um), so OTA loads of 50 um² at the
-   low-range bias sat at V_GS of 16 mV at fast_hot and the mirrors copying them
+   low-range bias sat at V_GS of 16 mV at fast_hot (DC sweep) and the mirrors copying them
    failed. The loads and their copies are now long and narrow (W/L = 0.017),
    which keeps V_GS above 0.1 V at fast_hot in the low range. At
    W = 0.6 um and L = 36 um the loads still set most of the offset (sigma
    0.75 mV high range, 0.94 mV low range, 20 samples), so they were doubled in
-   both dimensions to 1.2 um by 72 um (0.46 mV and 0.56 mV).
+   both dimensions to 1.2 um by 72 um (0.46 mV and 0.56 mV; mismatch bench at
+   tt with ``--samples 20``).
 
 Systematic OTA offset from the turn-round mirror.
    The copy of the right-hand load ran at 0.7 V of V_DS against 0.14 V on its
-   diode and carried a third more current, a systematic offset of 5 mV. A
+   diode and carried a third more current, a systematic offset of 5 mV (DC sweep). A
    cascode on the copy, biased like the output cascode, brings its drain to
-   the loads' voltage, and the balance error fell to 0.4 mV at tt.
+   the loads' voltage, and the balance error fell to 0.4 mV at tt (ota_range
+prints it as balance_na, 0.64 nA at 1.57 uS).
 
 Assist leakage through an NMOS output mirror.
    The first pull-down assist drove a wide NMOS at out from a node held 20 mV
-   above vss, which leaked 10 nA at tt. The assist now passes its excess
+   above vss, which leaked 10 nA at tt (DC sweep). The assist now passes its excess
    current through a PMOS copy into a diode of the kit's highest-threshold
    NMOS (L = 0.13 um), so the idle output device only mirrors the PMOS copy's
-   leakage. At fast_hot the two idle assist paths still leak 1 to 3 nA, which
+   leakage. At fast_hot the two idle assist paths still leak 1 to 3 nA (DC sweep;
+   ota_range prints 1.22 nA of net balance current), which
    is an offset of about 1 mV in the high range and 3 mV in the low range.
    This is open.
 
 Wide single fingers leave the model's range.
    A PMOS of W = 105.6 um written as one finger carried a seventh of the
    current of sixteen 6.6 um fingers, and W = 20 um carried 15 % less than
-   four 5 um fingers. Devices wider than about 10 um are now written with ng
+   four 5 um fingers (a DC deck of single devices at tt, not kept). Devices wider than about 10 um are now written with ng
    fingers of at most 10 um.
 
 VCO and phase generator

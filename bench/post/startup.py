@@ -17,16 +17,16 @@ def time_to_lock(name, start, stop, final):
     return stop - start if found is None else found
 
 
-def report(prefix, cases, reference, reference_stop):
+def report(cases, reference, reference_stop):
     final = locked_frequency(clock_edges(reference, supply() / 2, reference_stop))
-    emit(f"{prefix}final_khz", final / 1e3)
+    emit("final_khz", final / 1e3)
     for name, start, stop in cases:
-        emit(f"{prefix}time_us", 1e6 * time_to_lock(name, start, stop, final))
+        emit("time_us", 1e6 * time_to_lock(name, start, stop, final))
 
 
 if __name__ == "__main__":
     if sys.argv[1:] == ["low"]:
-        report("", [("startup_low_ramp.txt", 0.0, 1000e-6)], "startup_low_reference.txt", 320e-6)
+        report([("startup_low_ramp.txt", 0.0, 1000e-6)], "startup_low_reference.txt", 320e-6)
     else:
-        report("", [("startup_ramp.txt", 0.0, 200e-6), ("startup_enable.txt", 2e-6, 152e-6)],
+        report([("startup_ramp.txt", 0.0, 200e-6), ("startup_enable.txt", 2e-6, 152e-6)],
                "startup_reference.txt", 60e-6)

@@ -7,8 +7,7 @@ from measure import (WaveformError, crossings, emit, excursion, log_value, perio
 
 level = supply() / 2
 step = log_value("step_time_s")
-stop = step + 120 / (1.5e6 / (1 + 7 * float(os.environ.get("SIGNOFF_LOW_RANGE", "0"))))
-time, (clk, copy) = read_wrdata(run_path("step.txt"), 2, stop)
+time, (clk, copy) = read_wrdata(run_path("step.txt"), 2, log_value("step_stop_s"))
 edges = crossings(time, clk, level)
 copy_edges = crossings(time, copy, level)
 

@@ -43,13 +43,12 @@ yet.
 
 ## Results
 
-All figures are from the schematic (no layout is extracted yet) and were
-made on 2026-12-23. The lock figures come from `signoff sim
-signoff/funtick.toml lock --corner C` with the committed deck; every other
-figure comes from the sign-off run `signoff run signoff/funtick.toml` of the
-same day. A figure marked "stopped" was not measured because its ngspice run
-stopped with "timestep too small" (see the design notes). Rows not met are
-listed in `signoff/pending` with their reasons.
+All figures are from the schematic (no layout is extracted yet) and come
+from the sign-off run of the clean-clone `bash .ci/run` of 2026-12-23
+(`signoff run signoff/funtick.toml`, verdict SIGNOFF OPEN). A figure marked
+"stopped" was not measured because its ngspice run stopped with "timestep too
+small" (see the design notes). Rows not met are listed in `signoff/pending`
+with their reasons.
 
 | Figure | Specification | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -121,31 +120,32 @@ away (2 % for the bias current) is charged its whole length.
 
 ### CPU time
 
-The table below is `python3 tools/run_times.py` on the sign-off run of
-2026-12-23. Each run is one single-threaded ngspice process, and signoff
+The table below is `python3 tools/run_times.py` on the same clean-clone
+sign-off run. Each run is one single-threaded ngspice process, and signoff
 runs at most eight at a time on eight cores, so a run's span is close to its
 CPU time. Runs that stopped early in ngspice are short (the step run at tt,
 for example), so these times understate the finished benches.
 
 | Bench | Runs | One run at tt (s) | All runs (s) |
 |---|---|---|---|
-| bias_start | 3 | 7 | 20 |
-| drift | 24 | 369 | 8795 |
-| lock (reltol 1e-3, low range stopped at tt) | 3 | 260 | 1234 |
-| lock (reltol 1e-4, as committed; spans measured with more runs than cores) | 3 | 1059 | 3150 |
-| mismatch | 200 | 13 | 4437 |
-| ota_op | 6 | 1 | 9 |
+| bias_start | 3 | 6 | 16 |
+| drift | 24 | 368 | 8212 |
+| lock | 3 | 872 | 2600 |
+| mismatch | 200 | 14 | 3632 |
+| ota_assist | 3 | 1 | 2 |
+| ota_op | 6 | 1 | 8 |
 | ota_range | 6 | 0 | 2 |
-| phases_timing | 6 | 19 | 453 |
-| review_duty | 6 | 55 | 1174 |
-| review_switch | 4 | 1 | 3 |
-| startup | 3 | 484 | 1214 |
-| startup_low | 3 | 54 | 240 |
-| step | 6 | 29 | 6603 |
-| vco_tune | 6 | 77 | 512 |
+| phases_timing | 6 | 13 | 335 |
+| review_duty | 6 | 56 | 951 |
+| review_switch | 4 | 1 | 2 |
+| rref_tc | 3 | 0 | 1 |
+| startup | 3 | 424 | 1066 |
+| startup_low | 3 | 48 | 215 |
+| step | 6 | 22 | 5344 |
+| vco_tune | 6 | 59 | 356 |
 
-The whole sign-off run took 57 minutes on eight cores, and 52 minutes (377 single-core minutes) in a clean-clone `.ci/run`, against an aim of 30.
-About 74 single-core minutes of it are the 200 mismatch samples, each of
-which spends most of its 13 s loading the kit's models, and the drift bench
-takes 147. Runs that complete instead of stopping will lengthen the step and
-start-up benches.
+The whole `.ci/run` took 52 minutes on eight cores (377 single-core
+minutes), against an aim of 30. About 60 single-core minutes of it are the
+200 mismatch samples, each of which spends most of its 14 s loading the kit's
+models, and the drift bench takes 137. Runs that complete instead of stopping
+will lengthen the step and start-up benches.
