@@ -42,9 +42,9 @@ xssrc1 siota1 high_range vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.
 
 * start-up
 * sixteen minimum-width pmos in series limit the pull-up to tens of nA once running
-* their gates sit at vss and a small switch gates the stack, so enable_b drives one small gate
-xpsen stack0 enable_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xps0 stack1 vss stack0 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* the enable switch sits at the bottom of the stack, so that the stack nodes rest at vdd while
+* disabled; with the switch at the top they floated and one was driven to -12 V at the enable edge
+xps0 stack1 vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xps1 stack2 vss stack1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xps2 stack3 vss stack2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xps3 stack4 vss stack3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -59,7 +59,8 @@ xps11 stack12 vss stack11 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051
 xps12 stack13 vss stack12 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xps13 stack14 vss stack13 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xps14 stack15 vss stack14 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xps15 start vss stack15 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xps15 stack16 vss stack15 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpsen start enable_b stack16 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xnsense start nbias vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnkick pbias start vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
