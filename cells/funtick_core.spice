@@ -39,7 +39,8 @@ xholdc vc hold2_c track transfer vss sample_hold
 xholdr vr hold2_r track transfer vss sample_hold
 
 * ota into r_z and c_out; r_z*c_out = r_ref*c_in+
-xota vdd vss hold2_c hold2_r vctl iota enable ota
+* the start-up assist charges c_out, so that vctl takes no step across r_z
+xota vdd vss hold2_c hold2_r vctl zout iota enable ota
 xrz vctl zout vss rref
 xcout0 zout vss cap_cmim w=36.46u l=36.46u
 xcout1 zout vss cap_cmim w=36.46u l=36.46u
@@ -52,13 +53,18 @@ xcout7 zout vss cap_cmim w=36.46u l=36.46u
 xcout8 zout vss cap_cmim w=36.46u l=36.46u
 xcout9 zout vss cap_cmim w=36.46u l=36.46u
 
-* enable low: vc and c_out discharged
-xdisvc vc enable_b vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* stacked long switches keep the off leakage into the integrator near 0.01 pA at 85 C
-xdisz1 zout enable_b zmid vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdisz2 zmid enable_b vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdisc1 vctl enable_b cmid vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xdisc2 cmid enable_b vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* replica of the eight slices' off-state current on vr, so that it cancels in the ratio
+xreplica vr vss vss vss sg13_lv_nmos w=4.8u l=0.13u ng=8 as=1.60p ad=1.60p ps=15.04u pd=15.04u
+
+* enable low: vc and c_out discharged; vctl follows c_out through r_z
+* minimum-length stacks whose middle node is held at vdd while enabled, so that the upper device
+* sees a negative v_gs and its leakage is cut
+xdisvc1 vc enable_b vcmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xdisvc2 vcmid enable_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xholdvc vcmid enable_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xdisz1 zout enable_b zmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xdisz2 zmid enable_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xholdz zmid enable_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
 * wire estimates
 cwvc vc vss 20f
