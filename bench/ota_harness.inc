@@ -8,4 +8,5 @@ rinn common inn 1
 vout out 0 dc 0.6
 vnegative negative 0 dc -100
 riota iota negative {100/iota_bias}
-xota vdd 0 inp inn out iota enable ota
+* the assist output joins out, as c_out joins vctl at dc through r_z
+xota vdd 0 inp inn out out iota enable ota

@@ -1,20 +1,18 @@
 * branch mirror: diode and two branches, four equal fingers a device
 .subckt mirror vdd pgate vr vc
 * gm/ID 8 at 1.2 uA and 275 um2 a device (tools/size_core.py), ratio sigma near 0.15 %
-xd1 pgate pgate vdd vdd sg13_lv_pmos w=2.85u l=24u ng=1 as=0.97p ad=0.97p ps=6.38u pd=6.38u
-xd2 pgate pgate vdd vdd sg13_lv_pmos w=2.85u l=24u ng=1 as=0.97p ad=0.97p ps=6.38u pd=6.38u
-xd3 pgate pgate vdd vdd sg13_lv_pmos w=2.85u l=24u ng=1 as=0.97p ad=0.97p ps=6.38u pd=6.38u
-xd4 pgate pgate vdd vdd sg13_lv_pmos w=2.85u l=24u ng=1 as=0.97p ad=0.97p ps=6.38u pd=6.38u
+* each device is four 2.85 um fingers, 24 um long as three 8 um units in series
+xd1 pgate pgate d12 vdd sg13_lv_pmos w=11.4u l=8u ng=4 as=3.88p ad=3.88p ps=25.52u pd=25.52u
+xd2 d12 pgate d23 vdd sg13_lv_pmos w=11.4u l=8u ng=4 as=3.88p ad=3.88p ps=25.52u pd=25.52u
+xd3 d23 pgate vdd vdd sg13_lv_pmos w=11.4u l=8u ng=4 as=3.88p ad=3.88p ps=25.52u pd=25.52u
 
 * branch r
-xr1 vr pgate vdd vdd sg13_lv_pmos w=2.85u l=24u ng=1 as=0.97p ad=0.97p ps=6.38u pd=6.38u
-xr2 vr pgate vdd vdd sg13_lv_pmos w=2.85u l=24u ng=1 as=0.97p ad=0.97p ps=6.38u pd=6.38u
-xr3 vr pgate vdd vdd sg13_lv_pmos w=2.85u l=24u ng=1 as=0.97p ad=0.97p ps=6.38u pd=6.38u
-xr4 vr pgate vdd vdd sg13_lv_pmos w=2.85u l=24u ng=1 as=0.97p ad=0.97p ps=6.38u pd=6.38u
+xr1 vr pgate r12 vdd sg13_lv_pmos w=11.4u l=8u ng=4 as=3.88p ad=3.88p ps=25.52u pd=25.52u
+xr2 r12 pgate r23 vdd sg13_lv_pmos w=11.4u l=8u ng=4 as=3.88p ad=3.88p ps=25.52u pd=25.52u
+xr3 r23 pgate vdd vdd sg13_lv_pmos w=11.4u l=8u ng=4 as=3.88p ad=3.88p ps=25.52u pd=25.52u
 
 * branch c
-xc1 vc pgate vdd vdd sg13_lv_pmos w=2.85u l=24u ng=1 as=0.97p ad=0.97p ps=6.38u pd=6.38u
-xc2 vc pgate vdd vdd sg13_lv_pmos w=2.85u l=24u ng=1 as=0.97p ad=0.97p ps=6.38u pd=6.38u
-xc3 vc pgate vdd vdd sg13_lv_pmos w=2.85u l=24u ng=1 as=0.97p ad=0.97p ps=6.38u pd=6.38u
-xc4 vc pgate vdd vdd sg13_lv_pmos w=2.85u l=24u ng=1 as=0.97p ad=0.97p ps=6.38u pd=6.38u
+xc1 vc pgate c12 vdd sg13_lv_pmos w=11.4u l=8u ng=4 as=3.88p ad=3.88p ps=25.52u pd=25.52u
+xc2 c12 pgate c23 vdd sg13_lv_pmos w=11.4u l=8u ng=4 as=3.88p ad=3.88p ps=25.52u pd=25.52u
+xc3 c23 pgate vdd vdd sg13_lv_pmos w=11.4u l=8u ng=4 as=3.88p ad=3.88p ps=25.52u pd=25.52u
 .ends mirror
