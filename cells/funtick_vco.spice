@@ -38,8 +38,10 @@ xrefn19 refs19 enable vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051
 xtailp ntail pref vdd vdd sg13_lv_pmos w=7.5u l=2u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u
 xtaild ntail ntail vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtailn tail ntail vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* W=0.15u L=16u sets the floor near 4 % of the tail, so 0.4 F is met at ff and -40 C
-xfloor pgm ntail vss vss sg13_lv_nmos w=0.15u l=16u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* two 0.15/10 um units set the floor near 4 % of the tail, so that the tuning range spans
+* more than 23 to 1 from 0.4 V to the top of the window at fast_hot
+xfloor1 pgm ntail floor vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xfloor2 floor ntail vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * vctl reference at vdd/2, two pmos diodes each in its own well
 xdivsw divtop enable_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -64,8 +66,8 @@ xload4 loads pgm vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u 
 xload5 loads pgm vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xload6 loads pgm vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xload7 loads pgm vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* W=0.9u against one 4u unit sets about 170 nA of ictl at the top of the window
-xout ictl pgm vdd vdd sg13_lv_pmos w=0.9u l=2u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+* W=1.7u against one 4u unit puts the floor near 0.21 F at fast_hot
+xout ictl pgm vdd vdd sg13_lv_pmos w=1.7u l=2u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u
 
 * control current and pmos starving bias
 * L=2u diodes and starving devices, all one size, so the starving currents equal ictl
