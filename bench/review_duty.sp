@@ -23,24 +23,42 @@ rtransfer transfer_source transfer 1k
 eshare_b share_b 0 share_source 0 {low_range}
 vreset_b_hold reset_b_hold 0 dc {vdd*(1-low_range)}
 ereset_b reset_b reset_b_hold reset_source 0 {low_range}
+* copies of r_ref and of one slice capacitor give the corner's locked period
+xrcopy rcopy 0 0 rref
+ircopy 0 rcopy dc 1.2u
+xccopy ccopy 0 cap_cmim w=36.46u l=36.46u
+iccopy 0 ccopy pwl(0 0 1n 1u 101n 1u 102n 0)
+
 .ic v(xcore.vc)=0.3 v(xcore.hold2_c)=0.3 v(xcore.hold2_r)=0.3
 
 .control
 set num_threads=1
+* the bench phases run at the locked period of the corner, so that vc swings about v_r as it does
+* at lock; at the nominal period vc sat 23 % above v_r at fast_hot
+tran 1n 200n
+meas tran v_r find v(rcopy) at=150n
+meas tran v_unit find v(ccopy) at=150n
+let c_unit = 1u*100n/v_unit + 10f
+let period_lock = (1 + 7*range_cs)*c_unit*v_r/1.2u
+set period_lock = "$&period_lock"
+let period_ns = 1e9*period_lock
+echo "period_ns = $&period_ns"
+destroy all
+
 save v(xcore.hold2_c) v(xcore.hold2_r) v(xcore.vr)
-let settle = 100*period_cs
-let window = settle - 5*period_cs
+let settle = 100*$period_lock
+let window = settle - 5*$period_lock
 foreach duty 40 60
-  let high = $duty/100*period_cs
+  let high = $duty/100*$period_lock
   let share_width = high - gap_cs - 1n
   let track_width = share_width - lead_cs
   let reset_start = high + gap_cs
-  let reset_width = period_cs - high - 2*gap_cs - 1n
+  let reset_width = $period_lock - high - 2*gap_cs - 1n
   let transfer_width = reset_width - gap_cs
-  alter @vshare[pulse] = [ 0 $&vdd_cs $&gap_cs 1n 1n $&share_width $&period_cs ]
-  alter @vtrack[pulse] = [ 0 $&vdd_cs $&gap_cs 1n 1n $&track_width $&period_cs ]
-  alter @vreset[pulse] = [ 0 $&vdd_cs $&reset_start 1n 1n $&reset_width $&period_cs ]
-  alter @vtransfer[pulse] = [ 0 $&vdd_cs $&reset_start 1n 1n $&transfer_width $&period_cs ]
+  alter @vshare[pulse] = [ 0 $&vdd_cs $&gap_cs 1n 1n $&share_width $period_lock ]
+  alter @vtrack[pulse] = [ 0 $&vdd_cs $&gap_cs 1n 1n $&track_width $period_lock ]
+  alter @vreset[pulse] = [ 0 $&vdd_cs $&reset_start 1n 1n $&reset_width $period_lock ]
+  alter @vtransfer[pulse] = [ 0 $&vdd_cs $&reset_start 1n 1n $&transfer_width $period_lock ]
   tran 2n $&settle
   let held = v(xcore.hold2_c) - v(xcore.hold2_r)
   meas tran difference avg held from=$&window to=$&settle

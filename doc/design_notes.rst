@@ -49,7 +49,40 @@ Assist leakage through an NMOS output mirror.
    leakage. At fast_hot the two idle assist paths still leak 1 to 3 nA (DC sweep;
    ota_range prints 1.22 nA of net balance current), which
    is an offset of about 1 mV in the high range and 3 mV in the low range.
-   This is open.
+   The entry on idle assist leakage below gives the fix.
+
+Idle assist leakage into vctl and zout at 85 C.
+   With the assist on vctl, the two idle boost paths and the vctl and zout
+   discharge stacks (0.3/2 um) drew 2.58 nA from vctl and 1.45 nA from zout
+   at fast_hot (leakage bench), a frequency error of -0.98 % through the
+   high range's 1.37 uS. The vctl discharge was removed, since vctl follows
+   C_OUT through R_Z, and the assist now charges C_OUT through its own port,
+   so that its current takes no step across R_Z. The boost devices are pairs
+   of PMOS in series (3.6/4 um each), and the down path's PMOS copy has half
+   their width, because its drain sits near vss and it leaks about twice as
+   much there as boost_up does at zout. A first try with an L = 1 um NMOS
+   mirror leaked 4.6 nA at fast_hot, since a longer lv NMOS leaks more in
+   this kit. In the low range at fast_hot the leakage bench now gives
+   +32 pA into vctl and -43 pA into zout, +0.055 % and -0.072 % of F.
+
+Sense copies shorter than the loads.
+   The assist's sense devices were first single 0.15/9 um NMOS with the
+   loads' W/L. At fast_hot a single unit carried twice the current of the
+   eight-unit load stack, and 3.5 times at the low range's 6.25 nA, so both
+   assists idled half on and the OTA's transconductance read 14.3 uS in the
+   high range (ota_op). Four 0.6/9 um units still idled on at slow_cold in the
+   low range, where the gain fell to 45 dB. The sense devices are now exact
+   copies of the load stack, and the boost ratio was raised from 8 to 12 to
+   keep the assist current above 0.2 uA at 100 mV (0.23 uA at fast_hot,
+   ota_assist).
+
+Devices longer than 10 um.
+   The OTA's 1.2/72 um loads, turn and output copies are now stacks of eight
+   1.2/9 um units, the cascode diodes stacks of two 0.15/10 um units, and
+   each branch-mirror device three 11.4/8 um units of four fingers, with the
+   same area, so the same mismatch. A stack is not a single long device in
+   this kit: its gate voltage at a given current is higher, so every copy
+   that must match a stack is built as the same stack.
 
 Wide single fingers leave the model's range.
    A PMOS of W = 105.6 um written as one finger carried a seventh of the
@@ -107,6 +140,26 @@ Coverage at ff and -40 C
    lengthened to 16 um (about 4 % of the tail) and the output mirror widened, which gives 0.78 MHz there
    and 5.6 MHz at the top of the window at ss, 85 C and 1.08 V.
 
+Core
+----
+
+Off-state leakage into vc at 85 C.
+   At fast_hot the first core drew 16.5 nA out of vc against 0.2 nA out of
+   vr (leakage bench, high range), a frequency error of -1.39 %: the
+   0.5/0.5 um vc discharge, the seven idle 2/0.13 um share switches of the
+   high range and the 1/0.13 um reset switches. The share and reset switches
+   are now both 0.6/0.13 um, the narrowest width that keeps the share time
+   constant near 8 ns at ss, 85 C and 1.08 V (review_switch, 9.9 ns at
+   0.5 um). With equal sizes every slice leaks the same from vc whether it is
+   idle or switching, so vc sees eight units in both ranges, and a replica of
+   eight such switches (one device of eight fingers) on vr cancels them in
+   the ratio. The vc and zout discharges are stacks of two minimum NMOS whose
+   middle node a PMOS holds at vdd while enabled, so that the device on the
+   held node sees a negative gate-source voltage. The hold's track switch was
+   scaled with the share switch (0.3/0.13 um) and the transfer switch is
+   minimum size. The leakage bench at fast_hot now gives 3.4 nA out of both vc
+   and vr, a net +0.0007 % (high range) and +0.006 % (low range).
+
 Bias
 ----
 
@@ -125,6 +178,16 @@ Simulation time of the bias.
    which every time step of a whole-circuit run evaluates. Units are now
    fingers of one instance (28 devices) with the same currents at the three
    corners (bias_dc).
+
+Start-up stack driven to -12 V at the enable edge.
+   The fast_hot case of bias_start stopped with "timestep too small" 2 ns
+   after enable rose. The start-up's sixteen series PMOS were switched at
+   the top, so while disabled their nodes floated between off devices (0.48 V
+   on the first). A run with a largest step of 0.05 ns passed the edge and
+   showed the first stack node driven to -12.6 V, which no junction clamps
+   below a PMOS in a well at vdd. The switch now sits at the foot of the
+   stack, which keeps the stack at vdd while disabled, and bias_start settles
+   within 1.45 us at every corner.
 
 Benches
 -------
@@ -151,6 +214,15 @@ Whole-circuit transients stop with "timestep too small".
    low-range iota finger, whose source switch and gate clamp leave the node
    between them floating on leakage alone. Removing such floating nodes is
    the next step.
+
+Operating points of the leakage bench.
+   With every held node forced, an operating point with vc below V_R failed
+   to converge in the high range at fast_hot, and fell back to a transient
+   operating point that ran for minutes. The bench now reaches each state
+   with a DC sweep of vc from V_R. With the branch mirror off, its new stacks
+   left middle nodes between off devices, and the operating point turned to
+   NaN at reltol 1e-6. The mirror now runs from 2.4 uA, and a copy of it at
+   the same drain voltages takes its current out of vc and vr.
 
 The ring stayed still after the operating point.
    At ff, -40 C and 1.08 V the drift bench's ring sat at its balanced
