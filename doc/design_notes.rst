@@ -84,6 +84,16 @@ Devices longer than 10 um.
    this kit: its gate voltage at a given current is higher, so every copy
    that must match a stack is built as the same stack.
 
+OTA tail kept divided in the low range.
+   Keeping the tail at 100 nA in both ranges and dividing only the output
+   current by eight was considered. Every way of dividing the output current
+   puts either an off switch or an off copy (a long NMOS, which leaks
+   nanoamperes at 85 C) on the output path, and the leakage at vctl is
+   compared with the low range's transconductance, which must be divided by
+   eight in either case. The tail is therefore still divided by the bias,
+   and the leakage was removed at its sources instead. ota_gain is at least
+   53.7 dB at every corner in both ranges (ota_op).
+
 Wide single fingers leave the model's range.
    A PMOS of W = 105.6 um written as one finger carried a seventh of the
    current of sixteen 6.6 um fingers, and W = 20 um carried 15 % less than
@@ -139,6 +149,17 @@ Coverage at ff and -40 C
    1.32 V, because the reference current spreads by more than two over the corners. The floor sink was
    lengthened to 16 um (about 4 % of the tail) and the output mirror widened, which gives 0.78 MHz there
    and 5.6 MHz at the top of the window at ss, 85 C and 1.08 V.
+
+Floor and gain at fast_hot
+   At fast_hot the high range had a floor of 0.183 F and an average gain of
+   5.0 /V (vco_tune), because the floor was 5.5 % of the tail there and the
+   window is only 0.57 V wide. The floor sink is now two 0.15/10 um units in
+   series, about 4 % of the tail, which raised the gain to 5.57 /V, and the
+   output mirror was widened from 0.9 um to 1.7 um to lift the floor to
+   0.206 F at fast_hot and slow_cold (vco_tune, high range). The low range at
+   fast_hot still stops in ngspice, 21 us into its first point; a rerun of
+   that point with a largest step of 0.05 ns passed the same instant with
+   every VCO node inside the rails, so the cause is not found.
 
 Core
 ----
@@ -242,4 +263,8 @@ Leakage at 85 C on the fast corner.
    of 0.4 and 0.6, and drift reaches -3.5 %. The OTA's idle assist leaks 1 to
    3 nA at fast_hot, an input offset of about 3 mV at the low range's
    transconductance, and the VCO's low-range floor gains an undivided current.
-   These are open and are the next design work.
+   The core's part is fixed (see the entries on leakage into vc and on idle
+   assist leakage): the leakage bench at fast_hot now gives a total of
+   -0.107 % (high range) and -0.011 % (low range) over every held node, and
+   review_duty gives 0.044 % at fast_hot in the low range. The lock and drift
+   benches at fast_hot have not been rerun with the new core.
