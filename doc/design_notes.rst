@@ -243,7 +243,9 @@ Operating points of the leakage bench.
    with a DC sweep of vc from V_R. With the branch mirror off, its new stacks
    left middle nodes between off devices, and the operating point turned to
    NaN at reltol 1e-6. The mirror now runs from 2.4 uA, and a copy of it at
-   the same drain voltages takes its current out of vc and vr.
+   the same drain voltages takes its current out of vc and vr. At slow_cold
+   the operating point still fails to converge in both ranges, so the bench
+   has figures at tt and fast_hot only.
 
 The ring stayed still after the operating point.
    At ff, -40 C and 1.08 V the drift bench's ring sat at its balanced
