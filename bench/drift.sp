@@ -4,22 +4,22 @@ Funtick drift at one supply and temperature against 1.2 V and 27 C
 .include "$ROOT/cells/funtick.spice"
 .include "$ROOT/bench/harness.inc"
 .include "$ROOT/bench/near_lock.inc"
+.include "$ROOT/bench/accuracy.inc"
 .param v_lock=0.3 vctl_lock=0.56
-.option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e12
 .csparam range_cs={low_range}
 
 vsupply vdd 0 dc {vdd}
 renable vdd enable 1k
 
-* 120 cycles at the slowest corner frequency; the reference point
+* 90 and 70 cycles at the slowest corner frequencies; the reference point
 * uses the same models with only supply and temperature changed
 .control
 set num_threads=1
 save v(clk)
 if range_cs > 0.5
-  tran 16n 640u 0 20n
+  tran 16n 380u 0 $&edge_step
 else
-  tran 2n 80u 0 5n
+  tran 2n 60u 0 $&edge_step
 end
 wrdata drift_point.txt v(clk)
 
@@ -28,9 +28,9 @@ alter vsupply dc=1.2
 alter vload dc=1.2
 if range_cs > 0.5
   alter vrange dc=1.2
-  tran 16n 640u 0 20n
+  tran 16n 380u 0 $&edge_step
 else
-  tran 2n 80u 0 5n
+  tran 2n 60u 0 $&edge_step
 end
 wrdata drift_reference.txt v(clk)
 .endc

@@ -4,11 +4,11 @@ Funtick loop step response, calibrated on a free-running VCO copy
 .include "$ROOT/cells/funtick.spice"
 .include "$ROOT/bench/harness.inc"
 .include "$ROOT/bench/near_lock.inc"
+.include "$ROOT/bench/accuracy.inc"
 .param v_lock=0.3 vctl_lock=0.56 v_ictl=0.45
 .param cycle={1/(1.5meg/(1+7*low_range))}
-.param t_step={60*cycle} t_stop={t_step+125*cycle}
-.option method=gear reltol=1e-3 gmin=1e-10 rshunt=1e12
-.csparam cycle_cs={cycle} t_step_cs={t_step} t_stop_cs={t_stop} vdd_cs={vdd} tmax_cs={5n*(1+3*low_range)}
+.param t_step={48*cycle} t_stop={t_step+95*cycle}
+.csparam cycle_cs={cycle} t_step_cs={t_step} t_stop_cs={t_stop} vdd_cs={vdd}
 
 vsupply vdd 0 dc {vdd}
 renable vdd enable 1k
@@ -41,8 +41,8 @@ save v(clk) v(clk_copy)
 let half = vdd_cs/2
 
 * calibration run: 0.1 V (10 nA) on the copy alone
-let t_cal = t_step_cs + 20*cycle_cs
-tran 2n $&t_cal 0 $&tmax_cs
+let t_cal = t_step_cs + 16*cycle_cs
+tran 2n $&t_cal 0 $&edge_step
 let before = t_step_cs - 12*cycle_cs
 let after = t_step_cs + 4*cycle_cs
 meas tran b0 when v(clk_copy)=$&half rise=1 td=$&before
@@ -56,7 +56,7 @@ echo "calibration moved $&moved for 0.1 V, step of $&amplitude V"
 * stepped run: the calibrated step on both
 alter @estep_loop[gain] = amplitude
 alter @estep_copy[gain] = amplitude
-tran 2n $&t_stop_cs 0 $&tmax_cs
+tran 2n $&t_stop_cs 0 $&edge_step
 wrdata step.txt v(clk) v(clk_copy)
 echo "step_volts = $&amplitude"
 echo "step_time_s = $&t_step_cs"

@@ -171,3 +171,31 @@ Leakage at 85 C on the fast corner.
    3 nA at fast_hot, an input offset of about 3 mV at the low range's
    transconductance, and the VCO's low-range floor gains an undivided current.
    These are open and are the next design work.
+
+Whole-circuit stops traced to kilovolt Newton iterates.
+   The stops were followed on the smallest deck that shows them: the VCO
+   driving the phase generator, vctl held at 0.56 V through 10 kOhm, and a
+   10 us supply ramp at tt. With the supply through 1 mOhm it stopped at
+   10.7 us, through 1 ohm at 38.2 us, and with gmin and rshunt added at
+   128.1 us. Fed from the ideal source it ran to 200 us. A test copy of the
+   kit's PSP library that reports every evaluation with a result above
+   1e6 or not finite (a wrapper around the kit's psp103.osdi, used for this
+   search only) showed the first bad evaluation in xvco.xni3 at 10.7415 us,
+   with its source node at 3314 V. The iterates before it show the cause.
+   A step of 2.3 ns was taken from the flat part of the cycle straight
+   across the first clk edge, and the first Newton update moved clk from
+   0.63 V to 204 V, clk_b to -1477 V and clk_n to 2230 V, while no device
+   residual was above 25 uA. The kit's PSP models have no iterate limiting,
+   ngspice factors the matrix with the pivot order it chose at the first
+   time point (it reorders only on a zero pivot), and after a failed step it
+   starts the shorter retry from the last iterate, so one iterate at
+   kilovolts ends in NaN and every retry inherits it. The node shbb_x of the
+   share_b driver, which floats at 1.25 to 1.33 V between two off PMOS in
+   the high range, was not involved.
+
+   Counting iterates above 10 V over the first 60 us of the same deck (supply
+   through 1 mOhm, reltol 1e-4, trtol 1) gave more than 30 with a largest
+   step of 5 ns and none with 1 ns. Every whole-circuit deck now includes
+   ``bench/accuracy.inc`` (gear, reltol 1e-4, trtol 1, largest step 1 ns),
+   gmin and rshunt are gone, and the bench supplies are ideal sources, except
+   in the integrator's bench, which has its regulator's own resistance.

@@ -29,7 +29,7 @@ def clock_edges(name, level, t_end=None, signals=1, column=0):
     return crossings(time, values[column], level)
 
 
-def locked_frequency(edges, cycles=32, tolerance=3e-3):
+def locked_frequency(edges, cycles=32, tolerance=1e-3):
     """Mean frequency of the last cycles, refused unless the cycles before agree."""
     if len(edges) < 2 * cycles + 1:
         raise WaveformError(f"{len(edges) - 1} cycles, need {2 * cycles} to show lock")

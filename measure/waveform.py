@@ -85,3 +85,18 @@ def average(time, value, start, stop):
         v1 = value[k - 1] + (value[k] - value[k - 1]) * (t1 - time[k - 1]) / span
         total += 0.5 * (v0 + v1) * (t1 - t0)
     return total / (stop - start)
+
+
+def period_scatter(edges, cycles, span=5):
+    """Peak-to-peak spread of the last periods about their centred moving average, relative.
+
+    The moving average over span periods is the trend, so the loop's own slow
+    settling is left out and what remains is cycle-to-cycle edge scatter.
+    """
+    lengths = periods(edges)[-cycles:]
+    if len(lengths) < cycles or cycles < span + 2:
+        raise WaveformError(f"{len(lengths)} periods, need {cycles}")
+    half = span // 2
+    residuals = [lengths[k] - sum(lengths[k - half:k + half + 1]) / span
+                 for k in range(half, len(lengths) - half)]
+    return (max(residuals) - min(residuals)) * len(lengths) / sum(lengths)

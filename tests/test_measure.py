@@ -119,3 +119,11 @@ def test_lock_check_refuses_a_moving_clock():
     with pytest.raises(WaveformError):
         locked_frequency(clock_edges("square_2mhz.txt"))
     assert locked_frequency(edges[-60:], cycles=16) == pytest.approx(2.0e6, rel=1e-6)
+
+
+def test_period_scatter_ignores_a_steady_drift():
+    from measure import period_scatter
+    drifting = [k * 500e-9 + 1e-12 * k * k for k in range(70)]
+    assert period_scatter(drifting, 32) == pytest.approx(0.0, abs=1e-9)
+    jittered = [k * 500e-9 + (0.5e-9 if k % 2 else 0.0) for k in range(70)]
+    assert period_scatter(jittered, 32) == pytest.approx(1.6e-3, rel=0.05)

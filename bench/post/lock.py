@@ -2,7 +2,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
-from measure import average, crossings, emit, locked_frequency, read_wrdata, run_path, supply  # noqa: E402
+from measure import average, crossings, emit, locked_frequency, period_scatter, read_wrdata, run_path, supply  # noqa: E402
 
 
 def locked(name, t_end):
@@ -14,11 +14,11 @@ def locked(name, t_end):
     power = -vdd * average(time, current, *window)
     reference = average(time, held_r, *window)
     held = (average(time, held_c, *window) - reference) / reference
-    return frequency, power, held
+    return frequency, power, held, period_scatter(edges, 32)
 
 
-high, power_high, held_high = locked("lock_high.txt", 100e-6)
-low, power_low, held_low = locked("lock_low.txt", 560e-6)
+high, power_high, held_high, scatter_high = locked("lock_high.txt", 60e-6)
+low, power_low, held_low, scatter_low = locked("lock_low.txt", 380e-6)
 emit("f_high_khz", high / 1e3)
 emit("f_low_khz", low / 1e3)
 emit("range_ratio", high / low)
@@ -26,3 +26,5 @@ emit("power_uw", power_high * 1e6)
 emit("power_low_uw", power_low * 1e6)
 emit("hold2_error_high_pct", 100 * held_high)
 emit("hold2_error_low_pct", 100 * held_low)
+emit("scatter_high_pct", 100 * scatter_high)
+emit("scatter_low_pct", 100 * scatter_low)

@@ -2,31 +2,50 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
-from measure import clock_edges, emit, locked_frequency, mean_frequency, start_time, supply  # noqa: E402
+from measure import WaveformError, clock_edges, emit, locked_frequency, periods, start_time, supply  # noqa: E402
 
-# final comes from its own near-lock run; a start-up run that ends more
-# than 1 % away never reached it, and is charged its whole length
+# a run that never comes within 1 % of its final frequency is charged its
+# whole length, which is longer than the row's limit
 TOLERANCE = 0.01
+FINAL_CYCLES = 64
 
 
-def time_to_lock(name, start, stop, final):
-    edges = clock_edges(name, supply() / 2, stop)
-    if len(edges) < 33 or abs(mean_frequency(edges, 32) / final - 1) > TOLERANCE:
-        return stop - start
+def time_to_lock(edges, start, stop, final):
     found = start_time(edges, 1 / final, TOLERANCE, start)
     return stop - start if found is None else found
 
 
-def report(cases, reference, reference_stop):
+def peak_frequency(edges, start):
+    lengths = periods([t for t in edges if t >= start])
+    return max(1 / length for length in lengths) if lengths else 0.0
+
+
+def own_tail(name, start, stop):
+    """Final frequency from the run's last 64 cycles, judged on the cycles before them."""
+    edges = clock_edges(name, supply() / 2, stop)
+    try:
+        final = locked_frequency(edges)
+    except WaveformError as error:
+        print(f"{name}: {error}")
+        return None, stop - start, peak_frequency(edges, start)
+    judged = edges[:-FINAL_CYCLES]
+    return final, time_to_lock(judged, start, stop, final), peak_frequency(judged, start)
+
+
+def separate_reference(name, start, stop, reference, reference_stop):
+    """Final frequency from a separate near-lock run."""
     final = locked_frequency(clock_edges(reference, supply() / 2, reference_stop))
-    emit("final_khz", final / 1e3)
-    for name, start, stop in cases:
-        emit("time_us", 1e6 * time_to_lock(name, start, stop, final))
+    edges = clock_edges(name, supply() / 2, stop)
+    return final, time_to_lock(edges, start, stop, final), peak_frequency(edges, start)
 
 
 if __name__ == "__main__":
     if sys.argv[1:] == ["low"]:
-        report([("startup_low_ramp.txt", 0.0, 1000e-6)], "startup_low_reference.txt", 320e-6)
+        cases = [separate_reference("startup_low_ramp.txt", 0.0, 850e-6, "startup_low_reference.txt", 340e-6)]
     else:
-        report([("startup_ramp.txt", 0.0, 200e-6), ("startup_enable.txt", 2e-6, 152e-6)],
-               "startup_reference.txt", 60e-6)
+        cases = [own_tail("startup_ramp.txt", 0.0, 150e-6), own_tail("startup_enable.txt", 2e-6, 142e-6)]
+    for final, time, peak in cases:
+        if final is not None:
+            emit("final_khz", final / 1e3)
+        emit("time_us", 1e6 * time)
+        emit("peak_khz", peak / 1e3)

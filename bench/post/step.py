@@ -26,8 +26,8 @@ if abs(moved - 0.05) > 0.0025:
     raise WaveformError(f"calibrated step moved the copy by {100 * moved:.3f} %, not 5.0 +- 0.25 %")
 
 after = [t for t in edges if t > step]
-if len(after) < 120:
-    raise WaveformError(f"{len(after)} cycles after the step, need 120")
+if len(after) < 90:
+    raise WaveformError(f"{len(after)} cycles after the step, need 90")
 lengths = periods([before[-1]] + after)
 cycles = settle_cycles([before[-1]] + after, final_period, 0.002, step)
 emit("settle_cycles", len(lengths) if cycles is None else cycles)
