@@ -199,3 +199,12 @@ Whole-circuit stops traced to kilovolt Newton iterates.
    ``bench/accuracy.inc`` (gear, reltol 1e-4, trtol 1, largest step 1 ns),
    gmin and rshunt are gone, and the bench supplies are ideal sources, except
    in the integrator's bench, which has its regulator's own resistance.
+
+The period wander after lock was numerical.
+   With a largest step of 5 ns and reltol 1e-4 the locked periods scattered
+   by 0.114 % peak to peak about their five-cycle moving average (70 us high
+   range at tt, 32 cycles), which hid the loop's own settling. With the
+   accuracy of ``bench/accuracy.inc`` the same figure is 0.0041 % (lock at
+   tt, ``scatter_high_pct``), and the lock check is back at 0.1 %. What is
+   left after lock is the loop ringing by about ±0.05 % over some 40 cycles,
+   which the moving average keeps out of the scatter.

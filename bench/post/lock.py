@@ -5,20 +5,20 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspa
 from measure import average, crossings, emit, locked_frequency, period_scatter, read_wrdata, run_path, supply  # noqa: E402
 
 
-def locked(name, t_end):
+def locked(name, t_end, cycles):
     vdd = supply()
     time, (clk, current, held_c, held_r) = read_wrdata(run_path(name), 4, t_end)
     edges = crossings(time, clk, vdd / 2)
-    frequency = locked_frequency(edges)
-    window = edges[-33], edges[-1]
+    frequency = locked_frequency(edges, cycles)
+    window = edges[-1 - cycles], edges[-1]
     power = -vdd * average(time, current, *window)
     reference = average(time, held_r, *window)
     held = (average(time, held_c, *window) - reference) / reference
-    return frequency, power, held, period_scatter(edges, 32)
+    return frequency, power, held, period_scatter(edges, cycles)
 
 
-high, power_high, held_high, scatter_high = locked("lock_high.txt", 60e-6)
-low, power_low, held_low, scatter_low = locked("lock_low.txt", 380e-6)
+high, power_high, held_high, scatter_high = locked("lock_high.txt", 60e-6, 32)
+low, power_low, held_low, scatter_low = locked("lock_low.txt", 220e-6, 16)
 emit("f_high_khz", high / 1e3)
 emit("f_low_khz", low / 1e3)
 emit("range_ratio", high / low)
