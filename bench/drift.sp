@@ -11,13 +11,13 @@ Funtick drift at one supply and temperature against 1.2 V and 27 C
 vsupply vdd 0 dc {vdd}
 renable vdd enable 1k
 
-* 90 and 41 cycles at the slowest corner frequencies; the reference point
+* 90 and 56 cycles at the slowest corner frequencies; the reference point
 * uses the same models with only supply and temperature changed
 .control
 set num_threads=1
 save v(clk)
 if range_cs > 0.5
-  tran 16n 220u 0 $&edge_step
+  tran 16n 300u 0 $&edge_step
 else
   tran 2n 60u 0 $&edge_step
 end
@@ -28,7 +28,7 @@ alter vsupply dc=1.2
 alter vload dc=1.2
 if range_cs > 0.5
   alter vrange dc=1.2
-  tran 16n 220u 0 $&edge_step
+  tran 16n 300u 0 $&edge_step
 else
   tran 2n 60u 0 $&edge_step
 end

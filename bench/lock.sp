@@ -10,7 +10,7 @@ Funtick locked frequency and power, both ranges
 vsupply vdd 0 dc {vdd}
 venable enable 0 dc {vdd}
 
-* 90 and 41 cycles at the slowest corner frequencies, 1.5 MHz and 187 kHz
+* 90 and 56 cycles at the slowest corner frequencies, 1.5 MHz and 187 kHz
 .control
 set num_threads=1
 save v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
@@ -18,7 +18,7 @@ alter vrange dc=0
 tran 2n 60u 0 $&edge_step
 wrdata lock_high.txt v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
 alter @vrange[dc] = vdd_cs
-tran 16n 220u 0 $&edge_step
+tran 16n 300u 0 $&edge_step
 wrdata lock_low.txt v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
 .endc
 .csparam vdd_cs={vdd}

@@ -21,7 +21,7 @@ wrdata startup_low_ramp.txt v(clk)
 
 * final: a separate run from near lock with the bias running
 alter vpreset_on dc=1
-tran 16n 220u 0 $&edge_step
+tran 16n 300u 0 $&edge_step
 wrdata startup_low_reference.txt v(clk)
 .endc
 .end

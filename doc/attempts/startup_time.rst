@@ -36,3 +36,23 @@ The ramp case that completed shows the loop locking about 150 cycles after
 the ramp, with an overshoot to 5 MHz while the assist is active. The failure
 is numerical and its cause is not found. The rows stay in
 ``signoff/pending``.
+
+Later attempts
+--------------
+
+The stops were traced to Newton iterates at kilovolts after steps taken
+across clock edges (see the design notes). With ``bench/accuracy.inc`` and
+the supply as an ideal source the runs finish, and the row is missed on the
+design, not on the simulator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result at tt
+   * - 6
+     - gear, reltol 1e-4, trtol 1, largest step 5 ns, ideal supply, no gmin
+       or rshunt; final frequency from the run's own last 64 cycles
+     - ramp case finished (150 us): 114 us to within 1 % of 1985.0 kHz,
+       peak 5122 kHz at 58.7 us, while the assist drives vctl past lock
