@@ -208,3 +208,15 @@ The period wander after lock was numerical.
    tt, ``scatter_high_pct``), and the lock check is back at 0.1 %. What is
    left after lock is the loop ringing by about ±0.05 % over some 40 cycles,
    which the moving average keeps out of the scatter.
+
+The integrator's bench stops in the kit flip-flop.
+   The soc_start bench feeds the IP from a 10 ohm regulator output, ties
+   enable and low_range through kit tie cells and buffers, and loads clk with
+   a kit flip-flop (sg13g2_dfrbp_1) wired as a divider. At tt it stopped
+   with "timestep too small" at 15.5 us with a largest step of 5 ns and at
+   20.6 us with 1 ns. In both the first iterate above 10 V was inside the
+   flip-flop (xdivider), whose master and slave latches flip within one step:
+   its internal nodes went to -8 V in the fourth iteration of a 1 ns step and
+   the supply node followed to 126 V before the evaluations returned NaN.
+   The 100 pF decoupling that the regulator needs as its output capacitor
+   moved the stop to 75.8 us (soc_start at tt). The row stays open.
