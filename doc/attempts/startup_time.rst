@@ -56,3 +56,8 @@ design, not on the simulator.
        or rshunt; final frequency from the run's own last 64 cycles
      - ramp case finished (150 us): 114 us to within 1 % of 1985.0 kHz,
        peak 5122 kHz at 58.7 us, while the assist drives vctl past lock
+   * - 7
+     - as 6 with a largest step of 1 ns (``bench/accuracy.inc``)
+     - ramp case finished (150 us, 1246 s of CPU): 114.1 us to within 1 % of
+       1985.02 kHz, peak 5124 kHz; the same as attempt 6 within 0.1 us, so
+       the overshoot is the loop's and its fix is in the OTA assist
