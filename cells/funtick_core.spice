@@ -59,9 +59,4 @@ xdisz1 zout enable_b zmid vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.10p ad=0.10p ps
 xdisz2 zmid enable_b vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xdisc1 vctl enable_b cmid vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xdisc2 cmid enable_b vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-
-* wire estimates
-cwvc vc vss 20f
-cwvr vr vss 20f
-cwvctl vctl vss 10f
 .ends funtick_core

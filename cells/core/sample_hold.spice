@@ -8,8 +8,4 @@ xhold1 hold1 vss cap_cmim w=25.77u l=25.77u
 xtransfer hold1 transfer hold2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * 0.10 pF, so hold1 is at least twice hold2 plus the ota input
 xhold2 hold2 vss cap_cmim w=8.11u l=8.11u
-
-* wire estimates
-cwire1 hold1 vss 5f
-cwire2 hold2 vss 5f
 .ends sample_hold

@@ -7,7 +7,4 @@ xreset plate reset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 
 * 2.00 pF unit (1.5 fF/um2 and 0.04 fF/um of edge)
 xcap plate vss cap_cmim w=36.46u l=36.46u
-
-* wire estimate on the plate
-cwire plate vss 10f
 .ends slice
