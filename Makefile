@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/funtick.toml
 
-.PHONY: run test unit signoff tables cases clean
+.PHONY: run test unit signoff tables cases clean layout
 
 # whole oscillator at tt, both ranges
 run:
@@ -25,3 +25,16 @@ cases:
 
 clean:
 	rm -rf build
+
+# the drawn core: kit device cells made once by KLayout's PCells, then the gdstk drawing
+KLAYOUT_KIT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/funtick_core.gds
+
+build/layout/devices.gds: layout/funtick_core.py layout/kit_cells.py
+	mkdir -p build/layout
+	$(PYTHON) layout/funtick_core.py specs build/layout/devices.txt
+	$(KLAYOUT_KIT) klayout -zz -rd specs=build/layout/devices.txt -rd out=$@ -r layout/kit_cells.py
+
+build/funtick_core.gds: build/layout/devices.gds layout/funtick_core.py
+	$(PYTHON) layout/funtick_core.py gds $@
