@@ -38,3 +38,6 @@ build/layout/devices.gds: layout/funtick_core.py layout/kit_cells.py
 
 build/funtick_core.gds: build/layout/devices.gds layout/funtick_core.py
 	$(PYTHON) layout/funtick_core.py gds $@
+
+doc/layout.png: build/funtick_core.gds layout/plot.py
+	$(KLAYOUT_KIT) klayout -zz -rd gds=build/funtick_core.gds -rd png=$@ -r layout/plot.py
