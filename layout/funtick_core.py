@@ -368,16 +368,17 @@ def switch_row(kit, names):
 
 
 def resistor_row(kit, names):
-    # r_ref and r_z segments alternate
+    # r_ref and r_z segments alternate between two dummies
     row = Row("resistors")
     ref = [("rhigh", "ref_mid", "vr"), ("rppd", "ref_mid", "ref_n1"), ("rppd", "ref_n2", "ref_n1"),
            ("rppd", "ref_n2", "ref_n3"), ("rppd", "vss", "ref_n3")]
     out = [("rhigh", "z_mid", "vctl"), ("rppd", "z_mid", "z_n1"), ("rppd", "z_n2", "z_n1"),
            ("rppd", "z_n2", "z_n3"), ("rppd", "zout", "z_n3")]
-    x = 0.0
+    x = place_resistor(kit, row, names["rppd"], 0.0, "vss", "vss") + 2.0
     for pair in zip(ref, out):
         for kind, low, high in pair:
             x = place_resistor(kit, row, names[kind], x, low, high) + 2.0
+    place_resistor(kit, row, names["rppd"], x, "vss", "vss")
     place_taps(kit, row, names["ptap"], "vss")
     return row
 
