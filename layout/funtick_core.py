@@ -121,13 +121,16 @@ class Row:
         self.pins.append((side, x, y, net, reach))
 
 
-def place_mos(kit, row, name, x, drain, gate, source, gate_side="above"):
-    """One kit MOS at x with its base at 0; strips alternate source and drain from the left."""
+def place_mos(kit, row, name, x, drain, gate, source):
+    """One kit MOS at x with its base at 0; strips alternate source and drain from the left. A strip whose
+    net is None is left to the caller."""
     strips, gates, top = kit.mos(name)
     row.places.append((kit.cells[name], x, 0.0))
     cell = row.shapes
     for index, (x0, y0, x1, y1) in enumerate(strips):
         net = source if index % 2 == 0 else drain
+        if net is None:
+            continue
         cx = x + (x0 + x1) / 2
         cy = min(y0 + 0.2, (y0 + y1) / 2)
         box(cell, "m1", cx - 0.15, cy - 0.155, cx + 0.15, cy + 0.155)
@@ -162,6 +165,20 @@ def place_mos(kit, row, name, x, drain, gate, source, gate_side="above"):
     (bx0, by0), (bx1, by1) = kit.cells[name].bounding_box()
     row.span(x + bx0, x + bx1, by0, head + 0.44)
     return x + bx1
+
+
+def place_stack(kit, row, name, x, drain, gate, source, units):
+    """Units in series from source at the left to drain at the right, each joint a Metal1 bar."""
+    strips, _, _ = kit.mos(name)
+    (bx0, _), (bx1, _) = kit.cells[name].bounding_box()
+    pitch = bx1 - bx0 + 1.0
+    low, high = strips[0][1], strips[0][3]
+    for unit in range(units):
+        place_mos(kit, row, name, x + unit * pitch, drain if unit == units - 1 else None, gate,
+                  source if unit == 0 else None)
+        if unit:
+            box(row.shapes, "m1", x + (unit - 1) * pitch + strips[-1][0], low, x + unit * pitch + strips[0][2], high)
+    return x + units * pitch - 1.0
 
 
 def place_resistor(kit, row, name, x, low, high):
@@ -356,13 +373,14 @@ def switch_row(kit, names):
         ("track", "hold1_r", "track", "vr"),
         ("logic_n", "enable_b", "enable", "vss"),
         ("discharge", "vc", "enable_b", "vss"),
-        ("discharge_long", "zout", "enable_b", "zmid"),
-        ("discharge_long", "zmid", "enable_b", "vss"),
-        ("discharge_long", "vctl", "enable_b", "cmid"),
-        ("discharge_long", "cmid", "enable_b", "vss"),
+        ("discharge_long", "zout", "enable_b", "vss", 2),
+        ("discharge_long", "vctl", "enable_b", "vss", 2),
     ]
-    for kind, drain, gate, source in devices:
-        x = place_mos(kit, row, names[kind], x, drain, gate, source) + 2.0
+    for kind, drain, gate, source, *units in devices:
+        if units:
+            x = place_stack(kit, row, names[kind], x, drain, gate, source, units[0]) + 2.0
+        else:
+            x = place_mos(kit, row, names[kind], x, drain, gate, source) + 2.0
     place_taps(kit, row, names["ptap"], "vss")
     return row
 
