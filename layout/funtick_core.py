@@ -227,11 +227,17 @@ def place_taps(kit, row, name, net, every=14.0):
 CAP_X = 1.0
 CAP_Y = 6.0
 PLATE_AT = (4.45, 4.0)
+SHIELD_WIDTH = 1.64
+SHIELD_SPACE = 1.8
 BOTTOM_AT = (9.5, 3.5)
 
 
-def cap_unit(kit, name, side):
-    """A unit: one MIM, its plate stack and its bottom-plate stack. Returns the cell and its pins."""
+def cap_unit(kit, name, side, shield=False):
+    """A unit: one MIM, its plate stack and its bottom-plate stack. Returns the cell, its width and height.
+
+    A shielded unit has a vss TopMetal1 strip at its right, tied down to its bottom plate, which
+    reaches under the strip to the next unit's. Every plate in an array of them then faces a shield on
+    both sides, and no neighbour's plate, so its side capacitance is the same in both ranges."""
     cap = kit.cells[side]
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(cap, (CAP_X, CAP_Y)))
@@ -243,12 +249,22 @@ def cap_unit(kit, name, side):
     stack(cell, bx, by, "m1", "m5")
     box(cell, "m5", bx - 0.5, by - 0.5, bx + 0.5, CAP_Y + 1.0)
     width = CAP_X + mx1 + 0.6
+    if shield:
+        plate_right = CAP_X + mx1 - 0.56
+        width = snap(plate_right + 2 * SHIELD_SPACE + SHIELD_WIDTH + 0.04 - CAP_X)
+        middle = plate_right + SHIELD_SPACE + SHIELD_WIDTH / 2
+        box(cell, "m5", CAP_X + mx1 - 0.01, CAP_Y + my0, width + CAP_X + mx0 + 0.01, CAP_Y + my1)
+        box(cell, "tm1", middle - SHIELD_WIDTH / 2, CAP_Y + my0 + 0.6, middle + SHIELD_WIDTH / 2, CAP_Y + my1 - 0.6)
+        y = CAP_Y + my0 + 1.5
+        while y < CAP_Y + my1 - 1.5:
+            box(cell, "topvia1", middle - 0.21, y - 0.21, middle + 0.21, y + 0.21)
+            y += 3.0
     return cell, width, CAP_Y + my1
 
 
 def slice_unit(kit, cap_name, share_name, reset_name, tap_name):
     """A switched unit of C_SW: the share and reset switches and a tie under the plate stack."""
-    cell, width, height = cap_unit(kit, "slice", cap_name)
+    cell, width, height = cap_unit(kit, "slice", cap_name, shield=True)
     share_x, reset_x = 3.0, 5.0
     cell.add(gdstk.Reference(kit.cells[share_name], (share_x, 0)))
     cell.add(gdstk.Reference(kit.cells[reset_name], (reset_x, 0)))
@@ -449,6 +465,7 @@ def ota_n_rows(kit, names):
 def cap_rows(kit, names):
     rows = []
     unit, width, height = cap_unit(kit, "cap_unit", names["cap_unit"])
+    shielded, shielded_width, _ = cap_unit(kit, "array_unit", names["cap_unit"], shield=True)
     plate = (PLATE_AT[0], PLATE_AT[1])
     bottom = (BOTTOM_AT[0], BOTTOM_AT[1])
 
@@ -485,9 +502,9 @@ def cap_rows(kit, names):
                 pins = [(px, py, f"{net}_{suffix}" if net in ("share", "reset") else net) for px, py, net in slice_pins]
                 x = place_unit(row, sliced, width, height, x, pins)
             elif abs(column) == 4 or abs(line) == 2 or spot in spare:
-                x = place_unit(row, unit, width, height, x, dummy_pins)
+                x = place_unit(row, shielded, shielded_width, height, x, dummy_pins)
             else:
-                x = place_unit(row, unit, width, height, x, input_pins)
+                x = place_unit(row, shielded, shielded_width, height, x, input_pins)
         rows.append(row)
     return rows
 
