@@ -194,9 +194,12 @@ def place_resistor(kit, row, name, x, low, high):
     return x + bx1
 
 
-def place_taps(kit, row, name, net, every=14.0):
-    """Substrate or well ties under the row, clear of the pins' drops, at most every apart."""
+def place_taps(kit, row, name, net, left=None, right=None, every=14.0):
+    """Substrate or well ties under the row (or its part from left to right), clear of the pins' drops, at
+    most every apart."""
     drops = [x for side, x, y, _, _ in row.pins if side == "below"]
+    left = row.left if left is None else left
+    right = row.right if right is None else right
 
     def clear(x):
         return all(abs(drop - (x + 0.5)) > 1.0 for drop in drops)
@@ -204,14 +207,14 @@ def place_taps(kit, row, name, net, every=14.0):
     def nearest(x):
         for step in range(40):
             for spot in (x + step * 0.25, x - step * 0.25):
-                if row.left - 0.5 <= spot <= row.right - 0.5 and clear(spot):
+                if left - 0.5 <= spot <= right - 0.5 and clear(spot):
                     return spot
         raise SystemExit(f"no room for a tie in row {row.name} near x={x}")
 
     y = -2.2
-    spots = [nearest(row.left)]
-    while row.right - spots[-1] > every / 2 + 1.0:
-        spots.append(nearest(min(spots[-1] + every, row.right - 1.0)))
+    spots = [nearest(left)]
+    while right - spots[-1] > every / 2 + 1.0:
+        spots.append(nearest(min(spots[-1] + every, right - 1.0)))
     (tx0, ty0), _ = kit.cells[name].bounding_box()
     for x in spots:
         row.places.append((kit.cells[name], x, y))
@@ -219,7 +222,7 @@ def place_taps(kit, row, name, net, every=14.0):
         box(row.shapes, "via1", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
         box(row.shapes, "m2", cx - 0.15, cy - 0.155, cx + 0.15, cy + 0.155)
         row.pin("below", cx, cy, net)
-    row.span(row.left, row.right, y + ty0, 0)
+    row.span(left, right, y + ty0, 0)
 
 
 # capacitor units: the plate comes down a via stack to a pin at the left, the bottom plate at the right
@@ -378,10 +381,18 @@ def mirror_row(kit, names):
     return row
 
 
-def switch_row(kit, names):
-    # hold switches mirrored about the row's middle, then the discharges
-    row = Row("switches")
-    x = 0.0
+def place_devices(kit, row, names, x, devices):
+    """(kind, drain, gate, source) or (kind, drain, gate, source, units in series), side by side."""
+    for kind, drain, gate, source, *units in devices:
+        if units:
+            x = place_stack(kit, row, names[kind], x, drain, gate, source, units[0]) + 2.0
+        else:
+            x = place_mos(kit, row, names[kind], x, drain, gate, source) + 2.0
+    return x
+
+
+def place_switches(kit, row, names, x):
+    # hold switches mirrored about their middle, then the discharges
     devices = [
         ("track", "vc", "track", "hold1_c"),
         ("transfer", "hold1_c", "transfer", "hold2_c"),
@@ -392,29 +403,20 @@ def switch_row(kit, names):
         ("discharge_long", "zout", "enable_b", "vss", 2),
         ("discharge_long", "vctl", "enable_b", "vss", 2),
     ]
-    for kind, drain, gate, source, *units in devices:
-        if units:
-            x = place_stack(kit, row, names[kind], x, drain, gate, source, units[0]) + 2.0
-        else:
-            x = place_mos(kit, row, names[kind], x, drain, gate, source) + 2.0
-    place_taps(kit, row, names["ptap"], "vss")
-    return row
+    return place_devices(kit, row, names, x, devices)
 
 
-def resistor_row(kit, names):
+def place_resistors(kit, row, names, x):
     # r_ref and r_z segments alternate between two dummies
-    row = Row("resistors")
     ref = [("rhigh", "ref_mid", "vr"), ("rppd", "ref_mid", "ref_n1"), ("rppd", "ref_n2", "ref_n1"),
            ("rppd", "ref_n2", "ref_n3"), ("rppd", "vss", "ref_n3")]
     out = [("rhigh", "z_mid", "vctl"), ("rppd", "z_mid", "z_n1"), ("rppd", "z_n2", "z_n1"),
            ("rppd", "z_n2", "z_n3"), ("rppd", "zout", "z_n3")]
-    x = place_resistor(kit, row, names["rppd"], 0.0, "vss", "vss") + 2.0
+    x = place_resistor(kit, row, names["rppd"], x, "vss", "vss") + 2.0
     for pair in zip(ref, out):
         for kind, low, high in pair:
             x = place_resistor(kit, row, names[kind], x, low, high) + 2.0
-    place_resistor(kit, row, names["rppd"], x, "vss", "vss")
-    place_taps(kit, row, names["ptap"], "vss")
-    return row
+    return place_resistor(kit, row, names["rppd"], x, "vss", "vss")
 
 
 def ota_p_row(kit, names):
@@ -432,9 +434,7 @@ def ota_p_row(kit, names):
                 ("ota_boost", "vctl", "raise", "vdd"),
                 ("ota_limit", "drop", "iota", "vdd"), ("ota_excess", "drop", "drop", "vdd"),
                 ("ota_boost", "lower", "drop", "vdd")]
-    x = 0.0
-    for kind, drain, gate, source in devices:
-        x = place_mos(kit, row, names[kind], x, drain, gate, source) + 2.0
+    place_devices(kit, row, names, 0.0, devices)
     place_taps(kit, row, names["ntap"], "vdd")
     return row
 
@@ -447,17 +447,14 @@ def ota_n_rows(kit, names):
     devices += [("ota_cascode_n", "turn", "cascode_n", "turn_low"), ("ota_cascode_n", "vctl", "cascode_n", "down"),
                 ("ota_narrow", "cascode_n", "cascode_n", "vss"), ("ota_narrow", "cascode_p", "cascode_n", "vss"),
                 ("ota_short_n", "lower", "lower", "vss"), ("ota_short_n", "vctl", "lower", "vss")]
-    x = 0.0
-    for kind, drain, gate, source in devices:
-        x = place_mos(kit, first, names[kind], x, drain, gate, source) + 2.0
+    place_devices(kit, first, names, 0.0, devices)
     place_taps(kit, first, names["ptap"], "vss")
 
     second = Row("ota_n2")
     devices = [("ota_long", "turn_low", "right", "vss"), ("ota_long", "down", "left", "vss"),
                ("ota_long", "raise", "right", "vss"), ("ota_long", "drop", "left", "vss")]
-    x = 0.0
-    for kind, drain, gate, source in devices:
-        x = place_mos(kit, second, names[kind], x, drain, gate, source) + 2.0
+    x = place_devices(kit, second, names, 0.0, devices)
+    place_switches(kit, second, names, x + 2.0)
     place_taps(kit, second, names["ptap"], "vss")
     return [first, second]
 
@@ -476,13 +473,16 @@ def cap_rows(kit, names):
         x = place_unit(row, unit, width, height, x, [(*plate, "zout"), (*bottom, "vss")])
     rows.append(row)
 
-    # holds about c_r
+    # holds about c_r, then r_ref and r_z
     row = Row("holds")
     x = 0.0
     for key, net in (("cap_hold2", "hold2_c"), ("cap_hold1", "hold1_c"), ("cap_r", "vr"),
                      ("cap_hold1", "hold1_r"), ("cap_hold2", "hold2_r")):
         cell, w, h = cap_unit(kit, f"unit_{net}", names[key])
         x = place_unit(row, cell, max(w, 12.0), h, x, [(*plate, net), (*bottom, "vss")])
+    start = x + 6.0
+    end = place_resistors(kit, row, names, start)
+    place_taps(kit, row, names["ptap"], "vss", start, end)
     rows.append(row)
 
     # c_sw and c_in+ in one array: slice 0 in the middle, the other slices about it, a ring of dummies
@@ -532,7 +532,7 @@ def route(top, rows):
         levels = {net: floor + CHANNEL_MARGIN + n * TRACK_PITCH for n, net in enumerate(order)}
         ceiling = floor + 2 * CHANNEL_MARGIN + max(len(order) - 1, 0) * TRACK_PITCH
         row.base = ceiling - row.bottom
-        lowest = min(levels.values()) if levels else ceiling
+        lowest = min((levels[pin[3]] for pin in below), default=ceiling)
         for side, x, py, net, reach in above:
             prev = rows[index - 1]
             start = prev.base + py
@@ -545,9 +545,15 @@ def route(top, rows):
             tracks[net].append((levels[net], min(xs), max(xs)))
         y = row.base + row.top + ROW_GAP
 
+    landed = defaultdict(list)
     for net, x, y0, y1, at in drops:
         wire(top, "m2", x, y0, x, y1, 0.2)
         box(top, "m2", x - 0.15, y1 - 0.155, x + 0.15, y1 + 0.155)
+        near = [other for other in landed[net, at] if abs(other - x) < 0.45]
+        if near:
+            box(top, "m2", min(x, near[0]) - 0.15, at - 0.155, max(x, near[0]) + 0.15, at + 0.155)
+            continue
+        landed[net, at].append(x)
         box(top, "via2", x - 0.095, at - 0.095, x + 0.095, at + 0.095)
         box(top, "m2", x - 0.15, at - 0.155, x + 0.15, at + 0.155)
     check_drops(drops)
@@ -594,8 +600,7 @@ def check_drops(drops):
 def draw(path):
     devices, names = core_devices()
     kit = Kit("build/layout/devices.gds")
-    rows = [mirror_row(kit, names), switch_row(kit, names), resistor_row(kit, names), ota_p_row(kit, names),
-            *ota_n_rows(kit, names), *cap_rows(kit, names)]
+    rows = [mirror_row(kit, names), ota_p_row(kit, names), *ota_n_rows(kit, names), *cap_rows(kit, names)]
     top = gdstk.Cell("funtick_core")
     route(top, rows)
     library = gdstk.Library("funtick", unit=1e-6, precision=1e-9)
