@@ -171,3 +171,36 @@ Leakage at 85 C on the fast corner.
    3 nA at fast_hot, an input offset of about 3 mV at the low range's
    transconductance, and the VCO's low-range floor gains an undivided current.
    These are open and are the next design work.
+
+Layout
+------
+
+Wire estimates in the core netlists.
+   LVS of the drawn core refused its schematic, because the wire estimates in
+   funtick_core, slice and sample_hold are ideal capacitors that no layout
+   can match (``signoff run signoff/funtick_core.toml --only lvs``). They were
+   removed, since the extracted core carries its own wiring. Schematic runs
+   of the whole circuit lose 10 fF on each plate, 5 fF on each hold node and
+   10 to 20 fF on vc, vr and vctl.
+
+Gate contact bar against the diffusion pads of narrow devices.
+   On the 0.15 um wide devices the poly head ends 0.105 um above the
+   diffusion, and the first gate bar, 0.31 um high, came within 0.165 um of
+   the source and drain pads (M1.b, ``--only drc``). The bar now covers only
+   its contacts, 0.2 um high, which leaves 0.24 um.
+
+Landing pads under the Metal1 area rule.
+   Pads of 0.29 by 0.31 um (0.0899 um²) on lone gate contacts broke M1.d
+   (0.09 um²). Every landing pad is now 0.30 by 0.31 um.
+
+Plate coupling between neighbouring slices.
+   In the first array the TopMetal1 plates of neighbouring units faced each
+   other 2.1 um apart, 2.4 fF to each side (``signoff extract
+   signoff/funtick_core.toml funtick_core``). In the high range that coupling
+   adds to slice 0, whose neighbours' plates are held at vss, but in the low
+   range the plates move together and it drops out, so the high range's C_SW
+   was 3 fF larger than the low range's mean slice (0.13 % of the ratio).
+   The null ratio at fast_hot was 7.960 (core_null). Every unit of the array
+   now has a vss TopMetal1 strip between it and its neighbour, tied to the
+   joined bottom plates, which leaves 0.002 fF between plates, and the null
+   ratio at fast_hot rose to 7.970.
