@@ -13,8 +13,9 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/funtick_core.toml
 
 # generated inputs, committed with their generators
 tables:
