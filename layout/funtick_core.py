@@ -1,8 +1,4 @@
-"""Draws funtick_core from the kit's device cells (build/layout/devices.gds).
-
-python3 layout/funtick_core.py specs FILE   device cells that the drawing needs, for layout/kit_cells.py
-python3 layout/funtick_core.py gds FILE     the core
-"""
+"""The drawn funtick_core, placed and wired over device cells that the kit's PCells made."""
 import sys
 from collections import defaultdict
 
@@ -144,7 +140,6 @@ def place_mos(kit, row, name, x, drain, gate, source):
     right = x + gates[-1][2]
     contacts = []
     for gx0, _, gx1, _ in gates:
-        centre = x + (gx0 + gx1) / 2
         length = gx1 - gx0
         count = max(1, int(length // 1.5))
         step = length / count
@@ -604,7 +599,6 @@ def draw(path):
     top = gdstk.Cell("funtick_core")
     route(top, rows)
     library = gdstk.Library("funtick", unit=1e-6, precision=1e-9)
-    added = set()
     for row in rows:
         for cell, x, y in row.places:
             top.add(gdstk.Reference(cell, (snap(x), snap(row.base + y))))
