@@ -13,8 +13,9 @@ with C_SW = 2 pF in the high range and 16 pF in the low range.
 
 Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices,
 resistors and MIM capacitors. This is a first cut: the whole circuit is
-simulated as a schematic with estimated wire loads. The core is not drawn
-yet.
+simulated as a schematic, the core without wire loads. The core is drawn
+(`doc/layout.png`) and judged alone, extracted, by `signoff/funtick_core.toml`,
+but the whole-circuit benches do not run the extracted core yet.
 
 ## Block diagram
 
@@ -73,14 +74,40 @@ ss, 85 °C and 1.08 V; held difference moving by 0.016 % (high range) and
 0.318 % at fast_hot in the low range; non-overlap gaps 8.5 to 12.5 ns; VCO
 floor 0.17 to 0.195 F against 0.2 F.
 
+### Drawn core
+
+The core is drawn by `layout/funtick_core.py` (gdstk) on device cells that
+the kit's KLayout PCells make. The eight slices and the ten C_IN+ units share
+one MIM array, slice 0 in its middle and the other slices about it, inside a
+ring of dummy units, with a grounded TopMetal1 strip between every two units.
+One slice cell (plate, share and reset switches) is placed eight times. The
+branch mirror's fingers, the OTA's input pair and loads are common-centroid,
+R_REF and R_Z segments alternate between dummies, and the C and R hold paths
+are mirror images. The figures below are from `signoff run
+signoff/funtick_core.toml -j 2` (SIGNOFF PASS). The null is the phase frequency
+at which hold2_c equals hold2_r, with the loop open and the phases driven by
+transistor inverters (bench `core_null`).
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| High-range null (kHz) | 1985.98 | 1621.18 | 2430.93 |
+| Low-range null (kHz) | 248.038 | 202.629 | 305.145 |
+| Null ratio (7.96 to 8.04) | 8.0068 | 8.0007 | 7.9665 |
+| Plate capacitance spread (fF, at most 2) | 0.045 | 0.045 | 0.045 |
+
+DRC has no violation in the kit's KLayout deck, LVS matches 110 devices and
+13 ports, the extracted wiring is 2961 fF and the area is 0.217 mm².
+
 ## Use
 
     make run     # the whole oscillator at tt in both ranges: frequencies, range ratio and power
     make test    # everything CI runs: the measurement tests and the sign-off run
+    make layout  # build/funtick_core.gds (needs gdstk from PyPI); make doc/layout.png redraws the picture
 
 The project needs `signoff`, the sign-off command installed on the design
 machines (with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`). `make test`
-ends with `signoff run signoff/funtick.toml`, whose last line is the verdict.
+ends with `signoff run signoff/funtick.toml` and `signoff run
+signoff/funtick_core.toml`, whose last lines are the verdicts.
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
 listed in `signoff/pending`, which CI prints, with its reason.
 
@@ -91,11 +118,12 @@ listed in `signoff/pending`, which CI prints, with its reason.
 | `cells/` | funtick, funtick_bias, funtick_vco, funtick_phases and funtick_core |
 | `cells/core/` | the core's subcircuits: rref, mirror, ota, slice, sample_hold |
 | `bench/` | ngspice decks, with their Python post scripts in `bench/post/` |
+| `layout/` | the core's drawing script and its KLayout helpers (device cells, picture) |
 | `measure/` | waveform measurements (period, frequency, settling, excursion) |
 | `tests/` | tests of `measure/`, with their synthetic inputs in `tests/cases/` |
 | `tools/` | sizing scripts and the generators of `tables/` |
 | `tables/` | gm/ID and delay tables swept from the kit's models (generated) |
-| `signoff/` | the sign-off configuration, the specification's limits and the pending list |
+| `signoff/` | the sign-off configurations, the specification's limits and the pending list |
 | `doc/` | design notes, the design review and recorded attempts |
 
 ## Verification
@@ -117,6 +145,7 @@ away (2 % for the bias current) is charged its whole length.
 | bias_start | settle_us | 1 ms supply ramp and enable rising |
 | mismatch | error_pct, offset_mv | fixed-seed DC runs of the OTA and the branch mirror |
 | review_duty, review_switch, rref_tc, ota_op, ota_range, vco_tune, phases_timing | see the design review | block decks for the review's cases |
+| core_null (funtick_core.toml) | f_null_high_khz, f_null_low_khz, null_ratio, plate_spread_ff | extracted core, loop open, phases through transistor inverters; in each range one run at the nominal frequency and one at the frequency it predicts, the null between them with 1/hold2_c taken as linear in frequency; the plate spread from the extracted netlist |
 
 ### CPU time
 
