@@ -274,28 +274,35 @@ def slice_unit(kit, cap_name, share_name, reset_name, tap_name):
     box(cell, "m1", share_x + share_strips[1][0], 0.0, reset_x + reset_strips[0][2], 0.3)
     box(cell, "m1", 4.3, 0.0, 4.6, PLATE_AT[1])
 
-    # reset source to the tie, the tie up to the bottom plate
-    box(cell, "m1", reset_x + reset_strips[1][0], 0.5, 8.8, 0.8)
+    # reset source under the switches to the tie, the tie up to the bottom plate
+    source = reset_strips[1]
+    box(cell, "m1", reset_x + source[0], -0.7, reset_x + source[2], source[3])
+    box(cell, "m1", reset_x + source[0], -0.7, 9.0, -0.4)
+    box(cell, "m1", 8.7, -0.7, 9.0, 0.5)
     box(cell, "m1", 9.35, 0.5, 9.65, BOTTOM_AT[1])
 
     pins = []
-    for x, gates, strips, net, turn in ((share_x, share_gates, share_strips, "share", 1.2),
-                                        (reset_x, reset_gates, reset_strips, "reset", 7.0)):
+    # gates turn away from each other on lanes clear of the pads
+    for x, gates, net, turn, lane in ((share_x, share_gates, "share", 1.2, 2.6),
+                                      (reset_x, reset_gates, "reset", 7.0, 1.9)):
         head = max(rect[3] for rect in gates)
         gx = x + (gates[0][0] + gates[0][2]) / 2
         box(cell, "poly", gx - 0.15, head, gx + 0.15, head + 0.44)
         box(cell, "cont", gx - 0.08, head + 0.14, gx + 0.08, head + 0.30)
-        box(cell, "m1", gx - 0.15, head + 0.065, gx + 0.15, head + 0.375)
-        box(cell, "via1", gx - 0.095, head + 0.125, gx + 0.095, head + 0.315)
-        wire(cell, "m2", gx, head + 0.22, turn, head + 0.22)
-        wire(cell, "m2", turn, head + 0.22, turn, 0.2)
+        box(cell, "m1", gx - 0.15, head + 0.12, gx + 0.15, head + 0.505)
+        box(cell, "via1", gx - 0.095, head + 0.255, gx + 0.095, head + 0.445)
+        lane = max(lane, head + 0.35)
+        wire(cell, "m2", gx, head + 0.35, gx, lane)
+        wire(cell, "m2", gx, lane, turn, lane)
+        wire(cell, "m2", turn, lane, turn, 0.2)
         pins.append((turn, 0.2, net))
 
-    vx = share_x + (share_strips[0][0] + share_strips[0][2]) / 2
-    box(cell, "via1", vx - 0.095, 0.105, vx + 0.095, 0.295)
-    box(cell, "m1", vx - 0.15, 0.045, vx + 0.15, 0.355)
-    box(cell, "m2", vx - 0.15, 0.045, vx + 0.15, 0.355)
-    pins.append((vx, 0.2, "vc"))
+    x0, y0, x1, y1 = share_strips[0]
+    vx, vy = share_x + (x0 + x1) / 2, min(y0 + 0.2, (y0 + y1) / 2)
+    box(cell, "via1", vx - 0.095, vy - 0.095, vx + 0.095, vy + 0.095)
+    box(cell, "m1", vx - 0.15, vy - 0.155, vx + 0.15, vy + 0.155)
+    box(cell, "m2", vx - 0.15, vy - 0.155, vx + 0.15, vy + 0.155)
+    pins.append((vx, vy, "vc"))
     box(cell, "via1", 9.005, 0.405, 9.195, 0.595)
     box(cell, "m2", 8.955, 0.345, 9.245, 0.655)
     pins.append((9.1, 0.5, "vss"))
@@ -367,11 +374,9 @@ def mirror_row(kit, names):
     row.nwell = True
     order = "xrcddcrrcddcrx"
     nets = {"d": "ibranch", "r": "vr", "c": "vc", "x": "vdd"}
-    x = 0.0
-    for finger in order:
-        gate = "vdd" if finger == "x" else "ibranch"
-        x = place_mos(kit, row, names["mirror"], x, nets[finger], gate, "vdd") + 1.4
-    x = place_mos(kit, row, names["logic_p"], x + 2.0, "enable_b", "enable", "vdd")
+    units = 1
+    fingers = [("mirror", nets[finger], "vdd" if finger == "x" else "ibranch", "vdd", units) for finger in order]
+    place_devices(kit, row, names, 0.0, fingers + [("logic_p", "enable_b", "enable", "vdd")])
     place_taps(kit, row, names["ntap"], "vdd")
     return row
 
@@ -379,7 +384,7 @@ def mirror_row(kit, names):
 def place_devices(kit, row, names, x, devices):
     """(kind, drain, gate, source) or (kind, drain, gate, source, units in series), side by side."""
     for kind, drain, gate, source, *units in devices:
-        if units:
+        if units and units[0] > 1:
             x = place_stack(kit, row, names[kind], x, drain, gate, source, units[0]) + 2.0
         else:
             x = place_mos(kit, row, names[kind], x, drain, gate, source) + 2.0
