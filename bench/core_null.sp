@@ -1,7 +1,7 @@
 Null frequency of the core alone, phases from the bench through transistor drivers
 .include "$ROOT/cells/funtick_core.spice"
 .param gap=10n lead=3n
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-5
 .csparam vdd_cs={vdd} gap_cs={gap} lead_cs={lead}
 
 vsupply vdd 0 dc {vdd}
