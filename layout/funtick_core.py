@@ -83,11 +83,7 @@ class Kit:
         return sorted(found)
 
     def mos(self, name):
-        strips = self.rects(name, "m1")
-        gates = self.rects(name, "poly")
-        activ = self.rects(name, "activ")
-        top = max(rect[3] for rect in activ)
-        return strips, gates, top
+        return self.rects(name, "m1"), self.rects(name, "poly")
 
 
 # pins and rows
@@ -102,7 +98,7 @@ class Row:
         self.bottom = 0.0
         self.left = None
         self.right = None
-        self.places = []        # (cell, x, y, rotation, x_reflection)
+        self.places = []        # (cell, x, y)
         self.shapes = gdstk.Cell(f"{name}_wiring")
         self.nwell = False
         self.base = 0.0
@@ -120,7 +116,7 @@ class Row:
 def place_mos(kit, row, name, x, drain, gate, source):
     """One kit MOS at x with its base at 0; strips alternate source and drain from the left. A strip whose
     net is None is left to the caller."""
-    strips, gates, top = kit.mos(name)
+    strips, gates = kit.mos(name)
     row.places.append((kit.cells[name], x, 0.0))
     cell = row.shapes
     for index, (x0, y0, x1, y1) in enumerate(strips):
@@ -164,7 +160,7 @@ def place_mos(kit, row, name, x, drain, gate, source):
 
 def place_stack(kit, row, name, x, drain, gate, source, units):
     """Units in series from source at the left to drain at the right, each joint a Metal1 bar."""
-    strips, _, _ = kit.mos(name)
+    strips, _ = kit.mos(name)
     (bx0, _), (bx1, _) = kit.cells[name].bounding_box()
     pitch = bx1 - bx0 + 1.0
     low, high = strips[0][1], strips[0][3]
@@ -210,14 +206,14 @@ def place_taps(kit, row, name, net, left=None, right=None, every=14.0):
     spots = [nearest(left)]
     while right - spots[-1] > every / 2 + 1.0:
         spots.append(nearest(min(spots[-1] + every, right - 1.0)))
-    (tx0, ty0), _ = kit.cells[name].bounding_box()
+    (_, tap_bottom), _ = kit.cells[name].bounding_box()
     for x in spots:
         row.places.append((kit.cells[name], x, y))
         cx, cy = x + 0.5, y + 0.5
         box(row.shapes, "via1", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
         box(row.shapes, "m2", cx - 0.15, cy - 0.155, cx + 0.15, cy + 0.155)
         row.pin("below", cx, cy, net)
-    row.span(left, right, y + ty0, 0)
+    row.span(left, right, y + tap_bottom, 0)
 
 
 # capacitor units: the plate comes down a via stack to a pin at the left, the bottom plate at the right
@@ -267,8 +263,8 @@ def slice_unit(kit, cap_name, share_name, reset_name, tap_name):
     cell.add(gdstk.Reference(kit.cells[share_name], (share_x, 0)))
     cell.add(gdstk.Reference(kit.cells[reset_name], (reset_x, 0)))
     cell.add(gdstk.Reference(kit.cells[tap_name], (8.6, 0)))
-    share_strips, share_gates, _ = kit.mos(share_name)
-    reset_strips, reset_gates, _ = kit.mos(reset_name)
+    share_strips, share_gates = kit.mos(share_name)
+    reset_strips, reset_gates = kit.mos(reset_name)
 
     # plate: share drain to reset drain, then up the stack
     box(cell, "m1", share_x + share_strips[1][0], 0.0, reset_x + reset_strips[0][2], 0.3)
@@ -332,6 +328,8 @@ def core_devices():
         devices[name] = (pcell, params)
         return name
 
+    # sizes follow the netlists in cells/, which LVS holds the drawing to; a device split into
+    # fingers or halves here is merged back by LVS
     names = {
         "mirror": mos("pmos", 2.85, 24),
         "switch_wide": mos("nmos", 2, 0.13),
