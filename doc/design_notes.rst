@@ -204,3 +204,12 @@ Plate coupling between neighbouring slices.
    now has a vss TopMetal1 strip between it and its neighbour, tied to the
    joined bottom plates, which leaves 0.002 fF between plates, and the null
    ratio at fast_hot rose to 7.970.
+
+Null ratio moving between runs at reltol 1e-4.
+   At tt the null ratio of the core_null bench came out 7.9991, 7.9949 and
+   8.0068 on three versions of the drawing whose plates differed by under
+   2 fF, and 7.9933 on a copy of the deck at reltol 1e-5 with half as many
+   cycles again (not kept), so a change of 0.17 % came from the simulator.
+   The deck now runs at reltol 1e-5, which at slow_cold and fast_hot repeats
+   the 1e-4 figures within 0.001 % and gives 7.9995 at tt (``signoff run
+   signoff/funtick_core.toml -j 1``).

@@ -90,13 +90,13 @@ transistor inverters (bench `core_null`).
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| High-range null (kHz) | 1985.98 | 1621.18 | 2430.93 |
-| Low-range null (kHz) | 248.038 | 202.629 | 305.145 |
-| Null ratio (7.96 to 8.04) | 8.0068 | 8.0007 | 7.9665 |
+| High-range null (kHz) | 1984.13 | 1621.15 | 2430.87 |
+| Low-range null (kHz) | 248.031 | 202.625 | 305.137 |
+| Null ratio (7.96 to 8.04) | 7.9995 | 8.0007 | 7.9665 |
 | Plate capacitance spread (fF, at most 2) | 0.045 | 0.045 | 0.045 |
 
 DRC has no violation in the kit's KLayout deck, LVS matches 110 devices and
-13 ports, the extracted wiring is 2961 fF and the area is 0.217 mm².
+13 ports, the extracted wiring is 2966 fF and the area is 0.217 mm².
 
 ## Use
 
