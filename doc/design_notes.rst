@@ -205,11 +205,13 @@ Plate coupling between neighbouring slices.
    joined bottom plates, which leaves 0.002 fF between plates, and the null
    ratio at fast_hot rose to 7.970.
 
-Null ratio moving between runs at reltol 1e-4.
+Null ratio moving between runs.
    At tt the null ratio of the core_null bench came out 7.9991, 7.9949 and
-   8.0068 on three versions of the drawing whose plates differed by under
-   2 fF, and 7.9933 on a copy of the deck at reltol 1e-5 with half as many
-   cycles again (not kept), so a change of 0.17 % came from the simulator.
-   The deck now runs at reltol 1e-5, which at slow_cold and fast_hot repeats
-   the 1e-4 figures within 0.001 % and gives 7.9995 at tt (``signoff run
-   signoff/funtick_core.toml -j 1``).
+   8.0068 at reltol 1e-4 on three versions of the drawing whose plates
+   differed by under 2 fF. A copy of the deck at reltol 1e-5 (not kept) gave
+   7.9995 with 80 high-range cycles and 7.9931 with 120 or 160, so the high
+   range had not settled at tt within 80 cycles (40 us), and reltol 1e-4 added
+   about 0.1 % of its own. The deck now runs at reltol 1e-5 with 160
+   high-range cycles and 30 low-range cycles. ``signoff run
+   signoff/funtick_core.toml -j 2`` gives 7.9931 at tt, 7.9973 at slow_cold
+   and 7.9657 at fast_hot.

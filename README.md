@@ -90,9 +90,9 @@ transistor inverters (bench `core_null`).
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| High-range null (kHz) | 1984.13 | 1621.15 | 2430.87 |
+| High-range null (kHz) | 1982.54 | 1620.46 | 2430.63 |
 | Low-range null (kHz) | 248.031 | 202.625 | 305.137 |
-| Null ratio (7.96 to 8.04) | 7.9995 | 8.0007 | 7.9665 |
+| Null ratio (7.96 to 8.04) | 7.9931 | 7.9973 | 7.9657 |
 | Plate capacitance spread (fF, at most 2) | 0.045 | 0.045 | 0.045 |
 
 DRC has no violation in the kit's KLayout deck, LVS matches 110 devices and
