@@ -158,8 +158,13 @@ def place_mos(kit, row, name, x, drain, gate, source):
     return x + bx1
 
 
-def place_stack(kit, row, name, x, drain, gate, source, units):
-    """Units in series from source at the left to drain at the right, each joint a Metal1 bar."""
+def place_stack(kit, row, name, x, drain, gate, source, joints):
+    """Units in series from source at the left to drain at the right, each joint a Metal1 bar. joints is the
+    count of units, or the nets of the joints from the left, where a named joint gets a pin; None leaves one
+    bare."""
+    if isinstance(joints, int):
+        joints = [None] * (joints - 1)
+    units = len(joints) + 1
     strips, _ = kit.mos(name)
     (bx0, _), (bx1, _) = kit.cells[name].bounding_box()
     pitch = bx1 - bx0 + 1.0
@@ -168,7 +173,15 @@ def place_stack(kit, row, name, x, drain, gate, source, units):
         place_mos(kit, row, name, x + unit * pitch, drain if unit == units - 1 else None, gate,
                   source if unit == 0 else None)
         if unit:
-            box(row.shapes, "m1", x + (unit - 1) * pitch + strips[-1][0], low, x + unit * pitch + strips[0][2], high)
+            left, right = x + (unit - 1) * pitch + strips[-1][0], x + unit * pitch + strips[0][2]
+            box(row.shapes, "m1", left, low, right, high)
+            net = joints[unit - 1]
+            if net is not None:
+                cx, cy = snap((left + right) / 2), min(low + 0.2, (low + high) / 2)
+                box(row.shapes, "m1", cx - 0.15, cy - 0.155, cx + 0.15, cy + 0.155)
+                box(row.shapes, "via1", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+                box(row.shapes, "m2", cx - 0.15, cy - 0.155, cx + 0.15, cy + 0.155)
+                row.pin("below", cx, cy, net)
     return x + units * pitch - 1.0
 
 
@@ -256,9 +269,12 @@ def cap_unit(kit, name, side, shield=False):
     return cell, width, CAP_Y + my1
 
 
-def slice_unit(kit, cap_name, share_name, reset_name, tap_name):
-    """A switched unit of C_SW: the share and reset switches and a tie under the plate stack."""
-    cell, width, height = cap_unit(kit, "slice", cap_name, shield=True)
+def slice_unit(kit, cap_name, share_name, reset_name, tap_name, replica=False):
+    """A switched unit of C_SW: the share and reset switches and a tie under the plate stack.
+
+    The replica of a slice has its plate tied to vss, so its reset switch and MIM are shorted dummies and its
+    share switch is one finger of the off-state replica on vr."""
+    cell, width, height = cap_unit(kit, "replica" if replica else "slice", cap_name, shield=True)
     share_x, reset_x = 3.0, 5.0
     cell.add(gdstk.Reference(kit.cells[share_name], (share_x, 0)))
     cell.add(gdstk.Reference(kit.cells[reset_name], (reset_x, 0)))
@@ -276,6 +292,9 @@ def slice_unit(kit, cap_name, share_name, reset_name, tap_name):
     box(cell, "m1", reset_x + source[0], -0.7, 9.0, -0.4)
     box(cell, "m1", 8.7, -0.7, 9.0, 0.5)
     box(cell, "m1", 9.35, 0.5, 9.65, BOTTOM_AT[1])
+    if replica:
+        box(cell, "m1", 4.3, -0.7, 4.6, 0.0)
+        box(cell, "m1", 4.3, -0.7, reset_x + source[2], -0.4)
 
     pins = []
     # gates turn away from each other on lanes clear of the pads
@@ -331,28 +350,27 @@ def core_devices():
     # sizes follow the netlists in cells/, which LVS holds the drawing to; a device split into
     # fingers or halves here is merged back by LVS
     names = {
-        "mirror": mos("pmos", 2.85, 24),
-        "switch_wide": mos("nmos", 2, 0.13),
-        "switch_reset": mos("nmos", 1, 0.13),
-        "track": mos("nmos", 1.09, 0.13),
-        "transfer": mos("nmos", 0.5, 0.13),
+        "mirror": mos("pmos", 2.85, 8),
+        "switch": mos("nmos", 0.6, 0.13),
+        "track": mos("nmos", 0.3, 0.13),
+        "transfer": mos("nmos", 0.15, 0.13),
         "logic_n": mos("nmos", 0.3, 0.13),
         "logic_p": mos("pmos", 0.3, 0.13),
-        "discharge": mos("nmos", 0.5, 0.5),
-        "discharge_long": mos("nmos", 0.3, 2),
+        "discharge": mos("nmos", 0.15, 0.13),
+        "discharge_hold": mos("pmos", 0.15, 0.13),
         "ota_bias": mos("pmos", 32, 2, 4),
         "ota_input": mos("pmos", 10, 4),
-        "ota_load": mos("nmos", 0.6, 72),
-        "ota_long": mos("nmos", 1.2, 72),
+        "ota_load": mos("nmos", 1.2, 9),
         "ota_cascode_n": mos("nmos", 8, 0.5),
         "ota_mirror_p": mos("pmos", 4, 8),
         "ota_cascode_p": mos("pmos", 8, 1),
         "ota_cbias": mos("pmos", 8, 2),
-        "ota_narrow": mos("nmos", 0.15, 20),
+        "ota_narrow": mos("nmos", 0.15, 10),
         "ota_diode_p": mos("pmos", 0.5, 8),
         "ota_limit": mos("pmos", 24, 2, 3),
-        "ota_excess": mos("pmos", 1, 4),
-        "ota_boost": mos("pmos", 8, 4),
+        "ota_excess": mos("pmos", 0.15, 4),
+        "ota_boost": mos("pmos", 3.6, 4),
+        "ota_copy": mos("pmos", 1.8, 4),
         "ota_short_n": mos("nmos", 0.15, 0.13),
         "rhigh": other("rhigh_w1_l11p22", "rhigh", w="1u", l="11.22u", b="0"),
         "rppd": other("rppd_w0p5_l114p56", "rppd", w="0.5u", l="114.56u", b="0"),
@@ -367,39 +385,40 @@ def core_devices():
 
 
 def mirror_row(kit, names):
-    # r, c and d fingers about one centre, a dummy at each end
+    # r, c and d fingers about one centre, a dummy at each end; the fingers of one device join at each joint
     row = Row("mirror")
     row.nwell = True
     order = "xrcddcrrcddcrx"
     nets = {"d": "ibranch", "r": "vr", "c": "vc", "x": "vdd"}
-    units = 1
-    fingers = [("mirror", nets[finger], "vdd" if finger == "x" else "ibranch", "vdd", units) for finger in order]
+    joints = {"d": ["d23", "d12"], "r": ["r23", "r12"], "c": ["c23", "c12"], "x": ["vdd", "vdd"]}
+    fingers = [("mirror", nets[finger], "vdd" if finger == "x" else "ibranch", "vdd", joints[finger])
+               for finger in order]
     place_devices(kit, row, names, 0.0, fingers + [("logic_p", "enable_b", "enable", "vdd")])
     place_taps(kit, row, names["ntap"], "vdd")
     return row
 
 
 def place_devices(kit, row, names, x, devices):
-    """(kind, drain, gate, source) or (kind, drain, gate, source, units in series), side by side."""
-    for kind, drain, gate, source, *units in devices:
-        if units and units[0] > 1:
-            x = place_stack(kit, row, names[kind], x, drain, gate, source, units[0]) + 2.0
+    """(kind, drain, gate, source) or (kind, drain, gate, source, stack), side by side, where stack is what
+    place_stack takes as joints."""
+    for kind, drain, gate, source, *joints in devices:
+        if joints and joints[0] not in (1, []):
+            x = place_stack(kit, row, names[kind], x, drain, gate, source, joints[0]) + 2.0
         else:
             x = place_mos(kit, row, names[kind], x, drain, gate, source) + 2.0
     return x
 
 
 def place_switches(kit, row, names, x):
-    # hold switches mirrored about their middle, then the discharges
+    # hold switches mirrored about their middle, a discharge at each end
     devices = [
+        ("discharge", "vc", "enable_b", "vss", ["vcmid"]),
         ("track", "vc", "track", "hold1_c"),
         ("transfer", "hold1_c", "transfer", "hold2_c"),
         ("transfer", "hold2_r", "transfer", "hold1_r"),
         ("track", "hold1_r", "track", "vr"),
         ("logic_n", "enable_b", "enable", "vss"),
-        ("discharge", "vc", "enable_b", "vss"),
-        ("discharge_long", "zout", "enable_b", "vss", 2),
-        ("discharge_long", "vctl", "enable_b", "vss", 2),
+        ("discharge", "zout", "enable_b", "vss", ["zmid"]),
     ]
     return place_devices(kit, row, names, x, devices)
 
@@ -429,28 +448,32 @@ def ota_p_row(kit, names):
                 ("ota_cascode_p", "vctl", "cascode_p", "up"), ("ota_cbias", "cascode_n", "iota", "vdd"),
                 ("ota_diode_p", "cascode_p", "cascode_p", "vdd"),
                 ("ota_limit", "raise", "iota", "vdd"), ("ota_excess", "raise", "raise", "vdd"),
-                ("ota_boost", "vctl", "raise", "vdd"),
+                ("ota_boost", "zout", "raise", "vdd", 2),
                 ("ota_limit", "drop", "iota", "vdd"), ("ota_excess", "drop", "drop", "vdd"),
-                ("ota_boost", "lower", "drop", "vdd")]
+                ("ota_copy", "lower", "drop", "vdd", 2),
+                ("discharge_hold", "vcmid", "enable_b", "vdd"), ("discharge_hold", "zmid", "enable_b", "vdd")]
     place_devices(kit, row, names, 0.0, devices)
     place_taps(kit, row, names["ntap"], "vdd")
     return row
 
 
 def ota_n_rows(kit, names):
-    # loads in two halves each about one centre
+    # loads as two interleaved stacks, each unit's centroid on the row's centre: a|bb|aa|bb|aa|bb|aa|bb|a
     first = Row("ota_n1")
-    devices = [("ota_load", "left", "left", "vss") if side == "a" else ("ota_load", "right", "right", "vss")
-               for side in "abba"]
+    devices = [("ota_load", "load_a1", "left", "vss", 1), ("ota_load", "load_b1", "right", "vss", 2)]
+    for step in range(1, 4):
+        devices += [("ota_load", f"load_a{step + 1}", "left", f"load_a{step}", 2),
+                    ("ota_load", "right" if step == 3 else f"load_b{step + 1}", "right", f"load_b{step}", 2)]
+    devices += [("ota_load", "left", "left", "load_a4", 1)]
     devices += [("ota_cascode_n", "turn", "cascode_n", "turn_low"), ("ota_cascode_n", "vctl", "cascode_n", "down"),
-                ("ota_narrow", "cascode_n", "cascode_n", "vss"), ("ota_narrow", "cascode_p", "cascode_n", "vss"),
-                ("ota_short_n", "lower", "lower", "vss"), ("ota_short_n", "vctl", "lower", "vss")]
+                ("ota_narrow", "cascode_n", "cascode_n", "vss", 2), ("ota_narrow", "cascode_p", "cascode_n", "vss", 2),
+                ("ota_short_n", "lower", "lower", "vss", 2), ("ota_short_n", "zout", "lower", "vss", 2)]
     place_devices(kit, first, names, 0.0, devices)
     place_taps(kit, first, names["ptap"], "vss")
 
     second = Row("ota_n2")
-    devices = [("ota_long", "turn_low", "right", "vss"), ("ota_long", "down", "left", "vss"),
-               ("ota_long", "raise", "right", "vss"), ("ota_long", "drop", "left", "vss")]
+    devices = [("ota_load", "turn_low", "right", "vss", 8), ("ota_load", "down", "left", "vss", 8),
+               ("ota_load", "raise", "right", "vss", 8), ("ota_load", "drop", "left", "vss", 8)]
     x = place_devices(kit, second, names, 0.0, devices)
     place_switches(kit, second, names, x + 2.0)
     place_taps(kit, second, names["ptap"], "vss")
@@ -484,10 +507,16 @@ def cap_rows(kit, names):
     rows.append(row)
 
     # c_sw and c_in+ in one array: slice 0 in the middle, the other slices about it, a ring of dummies
+    # the vr replica's eight fingers sit in dummies of the ring, about the same centre as the slices
     slices = {(0, 0): 0, (-2, 0): 1, (-1, 0): 2, (0, -1): 3, (0, 1): 4, (1, -1): 5, (1, 0): 6, (1, 1): 7}
+    replicas = {(column, line) for column in (-2, -1, 1, 2) for line in (-2, 2)}
     spare = {(-3, 0), (3, 0), (2, 0)}
-    sliced, width, height, slice_pins = slice_unit(kit, names["cap_unit"], names["switch_wide"], names["switch_reset"],
+    sliced, width, height, slice_pins = slice_unit(kit, names["cap_unit"], names["switch"], names["switch"],
                                                    names["ptap"])
+    replica, _, _, replica_pins = slice_unit(kit, names["cap_unit"], names["switch"], names["switch"], names["ptap"],
+                                             replica=True)
+    replica_pins = [(px, py, {"vc": "vr", "share": "vss", "reset": "vss"}.get(net, net))
+                    for px, py, net in replica_pins]
     dummy_pins = [(*plate, "vss"), (*bottom, "vss")]
     input_pins = [(*plate, "vc"), (*bottom, "vss")]
     for line in range(-2, 3):
@@ -499,6 +528,8 @@ def cap_rows(kit, names):
                 suffix = "a" if slices[spot] == 0 else "b"
                 pins = [(px, py, f"{net}_{suffix}" if net in ("share", "reset") else net) for px, py, net in slice_pins]
                 x = place_unit(row, sliced, width, height, x, pins)
+            elif spot in replicas:
+                x = place_unit(row, replica, width, height, x, replica_pins)
             elif abs(column) == 4 or abs(line) == 2 or spot in spare:
                 x = place_unit(row, shielded, shielded_width, height, x, dummy_pins)
             else:
@@ -547,7 +578,7 @@ def route(top, rows):
     for net, x, y0, y1, at in drops:
         wire(top, "m2", x, y0, x, y1, 0.2)
         box(top, "m2", x - 0.15, y1 - 0.155, x + 0.15, y1 + 0.155)
-        near = [other for other in landed[net, at] if abs(other - x) < 0.45]
+        near = [other for other in landed[net, at] if abs(other - x) < 0.6]
         if near:
             box(top, "m2", min(x, near[0]) - 0.15, at - 0.155, max(x, near[0]) + 0.15, at + 0.155)
             continue
