@@ -215,3 +215,11 @@ Null ratio moving between runs.
    high-range cycles and 30 low-range cycles. ``signoff run
    signoff/funtick_core.toml -j 2`` gives 7.9931 at tt, 7.9973 at slow_cold
    and 7.9657 at fast_hot.
+
+Landings of one net a pad's width apart.
+   With the branch mirror built of 8 um units, a dummy's gate drop from the
+   mirror row and a well tie's drop from the OTA row, both vdd, landed on the
+   same channel track 0.45 um apart. The router joins two landings of a net
+   only when they are closer than that, so the two 0.3 um pads stood 0.15 um
+   apart and broke M2.b (``signoff run signoff/funtick_core.toml --only
+   drc``). Landings of one net within 0.6 um are now bridged.
