@@ -81,22 +81,30 @@ the kit's KLayout PCells make. The eight slices and the ten C_IN+ units share
 one MIM array, slice 0 in its middle and the other slices about it, inside a
 ring of dummy units, with a grounded TopMetal1 strip between every two units.
 One slice cell (plate, share and reset switches) is placed eight times. The
-branch mirror's fingers, the OTA's input pair and loads are common-centroid,
-R_REF and R_Z segments alternate between dummies, and the C and R hold paths
-are mirror images. The figures below are from `signoff run
-signoff/funtick_core.toml -j 2` (SIGNOFF PASS). The null is the phase frequency
-at which hold2_c equals hold2_r, with the loop open and the phases driven by
-transistor inverters (bench `core_null`).
+eight fingers of the replica on vr sit in ring units above and below the
+slices, each in a copy of the slice cell whose plate is tied to vss, so that
+every finger has a share switch's shape and surroundings. The branch mirror's
+fingers, each a stack of three 8 um units, are interdigitated about one centre
+between two dummies, and the fingers of one device are joined at every joint
+of the stack. The OTA's input pair is common-centroid, and its two load stacks
+are interleaved unit by unit with both centroids on the row's centre. R_REF and
+R_Z segments alternate between dummies, and the C and R hold paths are mirror
+images. The figures below are from `signoff run signoff/funtick_core.toml -j 2`
+(SIGNOFF PASS). The null is the phase frequency at which hold2_c equals
+hold2_r, with the loop open and the phases driven by transistor inverters
+(bench `core_null`).
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| High-range null (kHz) | 1982.54 | 1620.46 | 2430.63 |
-| Low-range null (kHz) | 248.031 | 202.625 | 305.137 |
-| Null ratio (7.96 to 8.04) | 7.9931 | 7.9973 | 7.9657 |
+| High-range null (kHz) | 1982.25 | 1619.60 | 2461.73 |
+| Low-range null (kHz) | 248.066 | 202.602 | 308.197 |
+| Null ratio (7.96 to 8.04) | 7.9908 | 7.9940 | 7.9875 |
 | Plate capacitance spread (fF, at most 2) | 0.045 | 0.045 | 0.045 |
 
-DRC has no violation in the kit's KLayout deck, LVS matches 110 devices and
-13 ports, the extracted wiring is 2966 fF and the area is 0.217 mm².
+DRC has no violation in the kit's KLayout deck, LVS matches 157 devices and
+13 ports, the extracted wiring is 3437 fF and the area is 0.259 mm². The run
+notes that the core_null operating point converged only by ngspice's
+transient fallback. Mismatch is not simulated on the drawn core.
 
 ## Use
 
