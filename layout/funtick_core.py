@@ -458,7 +458,7 @@ def ota_p_row(kit, names):
 
 
 def ota_n_rows(kit, names):
-    # loads as two interleaved stacks, each unit's centroid on the row's centre: a|bb|aa|bb|aa|bb|aa|bb|a
+    # loads as two interleaved stacks, both centroids on the row's centre: a|bb|aa|bb|aa|bb|aa|bb|a
     first = Row("ota_n1")
     devices = [("ota_load", "load_a1", "left", "vss", 1), ("ota_load", "load_b1", "right", "vss", 2)]
     for step in range(1, 4):
