@@ -66,8 +66,4 @@ xdisz1 zout enable_b zmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05
 xdisz2 zmid enable_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xholdz zmid enable_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
-* wire estimates
-cwvc vc vss 20f
-cwvr vr vss 20f
-cwvctl vctl vss 10f
 .ends funtick_core

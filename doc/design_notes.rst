@@ -321,3 +321,55 @@ The integrator's bench stops in the kit flip-flop.
    the supply node followed to 126 V before the evaluations returned NaN.
    The 100 pF decoupling that the regulator needs as its output capacitor
    moved the stop to 75.8 us (soc_start at tt). The row stays open.
+
+Layout
+------
+
+Wire estimates in the core netlists.
+   LVS of the drawn core refused its schematic, because the wire estimates in
+   funtick_core, slice and sample_hold are ideal capacitors that no layout
+   can match (``signoff run signoff/funtick_core.toml --only lvs``). They were
+   removed, since the extracted core carries its own wiring. Schematic runs
+   of the whole circuit lose 10 fF on each plate, 5 fF on each hold node and
+   10 to 20 fF on vc, vr and vctl.
+
+Gate contact bar against the diffusion pads of narrow devices.
+   On the 0.15 um wide devices the poly head ends 0.105 um above the
+   diffusion, and the first gate bar, 0.31 um high, came within 0.165 um of
+   the source and drain pads (M1.b, ``--only drc``). The bar now covers only
+   its contacts, 0.2 um high, which leaves 0.24 um.
+
+Landing pads under the Metal1 area rule.
+   Pads of 0.29 by 0.31 um (0.0899 um²) on lone gate contacts broke M1.d
+   (0.09 um²). Every landing pad is now 0.30 by 0.31 um.
+
+Plate coupling between neighbouring slices.
+   In the first array the TopMetal1 plates of neighbouring units faced each
+   other 2.1 um apart, 2.4 fF to each side (``signoff extract
+   signoff/funtick_core.toml funtick_core``). In the high range that coupling
+   adds to slice 0, whose neighbours' plates are held at vss, but in the low
+   range the plates move together and it drops out, so the high range's C_SW
+   was 3 fF larger than the low range's mean slice (0.13 % of the ratio).
+   The null ratio at fast_hot was 7.960 (core_null). Every unit of the array
+   now has a vss TopMetal1 strip between it and its neighbour, tied to the
+   joined bottom plates, which leaves 0.002 fF between plates, and the null
+   ratio at fast_hot rose to 7.970.
+
+Null ratio moving between runs.
+   At tt the null ratio of the core_null bench came out 7.9991, 7.9949 and
+   8.0068 at reltol 1e-4 on three versions of the drawing whose plates
+   differed by under 2 fF. A copy of the deck at reltol 1e-5 (not kept) gave
+   7.9995 with 80 high-range cycles and 7.9931 with 120 or 160, so the high
+   range had not settled at tt within 80 cycles (40 us), and reltol 1e-4 added
+   about 0.1 % of its own. The deck now runs at reltol 1e-5 with 160
+   high-range cycles and 30 low-range cycles. ``signoff run
+   signoff/funtick_core.toml -j 2`` gives 7.9931 at tt, 7.9973 at slow_cold
+   and 7.9657 at fast_hot.
+
+Landings of one net a pad's width apart.
+   With the branch mirror built of 8 um units, a dummy's gate drop from the
+   mirror row and a well tie's drop from the OTA row, both vdd, landed on the
+   same channel track 0.45 um apart. The router joins two landings of a net
+   only when they are closer than that, so the two 0.3 um pads stood 0.15 um
+   apart and broke M2.b (``signoff run signoff/funtick_core.toml --only
+   drc``). Landings of one net within 0.6 um are now bridged.
