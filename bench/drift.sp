@@ -17,7 +17,7 @@ renable vdd enable 1k
 set num_threads=1
 save v(clk)
 if range_cs > 0.5
-  tran 16n 300u 0 $&edge_step
+  tran 16n 300u 0 $&edge_step_low
 else
   tran 2n 60u 0 $&edge_step
 end
@@ -28,7 +28,7 @@ alter vsupply dc=1.2
 alter vload dc=1.2
 if range_cs > 0.5
   alter vrange dc=1.2
-  tran 16n 300u 0 $&edge_step
+  tran 16n 300u 0 $&edge_step_low
 else
   tran 2n 60u 0 $&edge_step
 end

@@ -18,7 +18,7 @@ alter vrange dc=0
 tran 2n 60u 0 $&edge_step
 wrdata lock_high.txt v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
 alter @vrange[dc] = vdd_cs
-tran 16n 300u 0 $&edge_step
+tran 16n 300u 0 $&edge_step_low
 wrdata lock_low.txt v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
 .endc
 .csparam vdd_cs={vdd}

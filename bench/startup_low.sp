@@ -16,12 +16,12 @@ set num_threads=1
 save v(clk)
 
 * from rest
-tran 16n 850u 0 $&edge_step uic
+tran 16n 850u 0 $&edge_step_low uic
 wrdata startup_low_ramp.txt v(clk)
 
 * final: a separate run from near lock with the bias running
 alter vpreset_on dc=1
-tran 16n 300u 0 $&edge_step
+tran 16n 300u 0 $&edge_step_low
 wrdata startup_low_reference.txt v(clk)
 .endc
 .end

@@ -8,7 +8,7 @@ Funtick loop step response, calibrated on a free-running VCO copy
 .param v_lock=0.3 vctl_lock=0.56 v_ictl=0.45
 .param cycle={1/(1.5meg/(1+7*low_range))}
 .param t_step={48*cycle} t_stop={t_step+95*cycle}
-.csparam cycle_cs={cycle} t_step_cs={t_step} t_stop_cs={t_stop} vdd_cs={vdd}
+.csparam cycle_cs={cycle} t_step_cs={t_step} t_stop_cs={t_stop} vdd_cs={vdd} low_cs={low_range}
 
 vsupply vdd 0 dc {vdd}
 renable vdd enable 1k
@@ -39,10 +39,11 @@ rinject_copy inject_copy xcopy.ictl 10meg
 set num_threads=1
 save v(clk) v(clk_copy)
 let half = vdd_cs/2
+let largest = edge_step + low_cs*(edge_step_low - edge_step)
 
 * calibration run: 0.1 V (10 nA) on the copy alone
 let t_cal = t_step_cs + 16*cycle_cs
-tran 2n $&t_cal 0 $&edge_step
+tran 2n $&t_cal 0 $&largest
 let before = t_step_cs - 12*cycle_cs
 let after = t_step_cs + 4*cycle_cs
 meas tran b0 when v(clk_copy)=$&half rise=1 td=$&before
@@ -56,7 +57,7 @@ echo "calibration moved $&moved for 0.1 V, step of $&amplitude V"
 * stepped run: the calibrated step on both
 alter @estep_loop[gain] = amplitude
 alter @estep_copy[gain] = amplitude
-tran 2n $&t_stop_cs 0 $&edge_step
+tran 2n $&t_stop_cs 0 $&largest
 wrdata step.txt v(clk) v(clk_copy)
 echo "step_volts = $&amplitude"
 echo "step_time_s = $&t_step_cs"

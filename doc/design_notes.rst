@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry records a design failure met while building the first cut, its
+Each entry records a design failure met while building the design, its
 cause and the fix. Figures name the bench and corner that showed them, run
 with ``signoff sim signoff/funtick.toml BENCH --corner CORNER``. Figures
 marked "DC sweep" come from short DC sweeps of the OTA alone (its output held
@@ -229,12 +229,8 @@ Whole-circuit transients stop with "timestep too small".
    runs complete: a largest step of 5 ns (high range) and 20 ns (low range),
    so that no step is taken across a whole flat part of the cycle, and a
    supply source resistance of 1 ohm rather than 10 ohm in the start-up
-   benches. The cause is not understood, and a run that still stops is
-   listed in ``signoff/pending``. Low-range runs stop far more often than
-   high-range runs, and there the named nodes sit next to the bias's
-   low-range iota finger, whose source switch and gate clamp leave the node
-   between them floating on leakage alone. Removing such floating nodes is
-   the next step.
+   benches. Neither removed the cause, which the entry on kilovolt Newton
+   iterates below describes, and both settings are gone.
 
 Operating points of the leakage bench.
    With every held node forced, an operating point with vc below V_R failed
@@ -256,8 +252,8 @@ A lock check of 0.1 % refused locked runs.
    The lock check compares the mean frequency of the last 32 cycles with the
    32 before. At slow_cold the period still wanders by about ±0.2 % from cycle
    to cycle after lock, so a 0.1 % check refused runs that had locked. The
-   check is now 0.3 %, still five times tighter than the drift limit. The
-   same wander keeps the periods out of the 0.2 % band of the settle rows.
+   check was widened to 0.3 %. The wander was numerical (see the entry on
+   the period wander below), and the check is back at 0.1 %.
 
 Leakage at 85 C on the fast corner.
    At fast_hot the low range holds its sampled difference 2.7 % away from
@@ -270,8 +266,6 @@ Leakage at 85 C on the fast corner.
    -0.107 % (high range) and -0.011 % (low range) over every held node, and
    review_duty gives 0.044 % at fast_hot in the low range. The lock and drift
    benches at fast_hot have not been rerun with the new core.
-
-   These are open and are the next design work.
 
 Whole-circuit stops traced to kilovolt Newton iterates.
    The stops were followed on the smallest deck that shows them: the VCO

@@ -173,3 +173,91 @@ Second review
      - ota_assist (assist current at 100 mV of held difference), ota_range
        (balance current at out), and the row ``startup_low`` (startup_low),
        which is open while its run stops in ngspice.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Off-state leakage into vc at ff and 85 C is about 16 nA against the
+       1.2 uA branch (vc discharge, seven idle 2/0.13 um share switches, the
+       reset switches), about -1.3 % of F.
+     - high
+     - Share and reset switches of 0.6/0.13 um, equal in both ranges, so vc
+       sees eight equal leakages; a matched replica on vr; the vc discharge
+       a minimum-length stack whose middle node is held at vdd while
+       enabled.
+     - The leakage bench and its row ``leakage_vc`` (vc against vr at lock,
+       at most 0.1 % of F, both ranges); ``drift_high`` and
+       ``range_ratio`` at fast_hot.
+   * - 15
+     - vctl and zout carry about 4 nA at ff and 85 C (discharge stacks and the
+       idle assist copies), a 10 mV input error against the low range's tail.
+     - high
+     - No vctl discharge; zout discharged through a held minimum-length
+       stack; the assist's idle up and down copies sized to cancel. The OTA
+       tail is still divided by eight in the low range (design notes, on the
+       low-range tail).
+     - The leakage bench (vctl and zout lines), ``ota_gain`` and the
+       vctl window rows at fast_hot in the low range, ``drift_low`` at
+       fast_hot.
+   * - 16
+     - The hold switches leak on the C side only, which moves hold2_c with
+       the share duty.
+     - medium
+     - Minimum transfer switch, track switch scaled with the share switch,
+       the lag rule kept; the duty deck runs at the corner's locked period.
+     - ``duty_independence`` at every corner in both ranges (review_duty),
+       ``lag_match`` and ``share_time_constant`` (review_switch).
+   * - 17
+     - The start-up assist drives vctl directly, so start-up overshoots to
+       about 5 MHz and settles past 100 us.
+     - high
+     - The assist current feeds zout (C_OUT) through its own port.
+     - ``startup_time`` and ``startup_low`` at every corner, with the peak
+       frequency printed (``peak_khz``), and ``startup_integrated``.
+   * - 18
+     - After layout the range ratio depends on slice 0's plate capacitance
+       against the others'.
+     - medium
+     - One slice cell placed eight times in a common-centroid MIM array,
+       every plate with the same route stubs, grounded shields between
+       units.
+     - The drawn core's configuration (``signoff/funtick_core.toml``): row
+       ``plate_spread`` from the extracted netlist (under 2 fF) and the
+       null ratio of the extracted core (``core_null_ratio``). The range
+       ratio of the extracted core in the whole loop is still open
+       (``extracted_loop``).
+   * - 19
+     - Whole-circuit transients stop with "timestep too small", a NaN in the
+       whole solution.
+     - high
+     - Traced to Newton iterates at kilovolts after a step across a clock
+       edge (design notes). Every whole-circuit deck includes one accuracy,
+       whose largest step is 1/500 of the nominal period; the VCO's 200 um
+       device and the bias start-up stack were mended.
+     - Every whole-circuit bench at every corner; the rows still pending
+       name the runs that do not finish yet.
+   * - 20
+     - The cycle-to-cycle period scatter after lock was numerical, so the
+       lock check was widened to 0.3 %.
+     - medium
+     - The same accuracy, and the lock check back at 0.1 %.
+     - The lock bench's lock check and its printed ``scatter_high_pct`` and
+       ``scatter_low_pct``; ``settle_high`` and ``settle_low``.
+   * - 21
+     - The whole CI run took 49 minutes and 377 single-core minutes.
+     - high
+     - Shorter whole-circuit runs counted in cycles, the low range judged on
+       fewer locked cycles.
+     - The CPU table in the README. The finer accuracy of finding 20 costs
+       more than the shorter runs save, so the 200 single-core minute aim is
+       still open.
