@@ -13,9 +13,14 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn core's configuration runs beside the whole circuit's on two of the
+# cores, and its log is printed after, so the last line is its verdict
 signoff: layout
-	signoff run $(CONFIG)
-	signoff run signoff/funtick_core.toml
+	signoff run signoff/funtick_core.toml -j 2 > build/funtick_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); whole=$$?; \
+	wait $$core; drawn=$$?; \
+	cat build/funtick_core.log; \
+	test $$whole -eq 0 && test $$drawn -eq 0
 
 # generated inputs, committed with their generators
 tables:

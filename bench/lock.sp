@@ -5,20 +5,21 @@ Funtick locked frequency and power, both ranges
 .include "$ROOT/bench/harness.inc"
 .include "$ROOT/bench/near_lock.inc"
 .include "$ROOT/bench/accuracy.inc"
-.param low_range=0 v_lock=0.3 vctl_lock=0.56
+.param low_range=0 v_lock=0.3 vctl_lock=0.53
 
 vsupply vdd 0 dc {vdd}
 venable enable 0 dc {vdd}
 
-* 90 and 56 cycles at the slowest corner frequencies, 1.5 MHz and 187 kHz
+* 150 and 105 cycles at the slowest corner frequencies, 1.5 MHz and 187 kHz;
+* the loop rings for about 60 cycles after the near-lock start
 .control
 set num_threads=1
 save v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
 alter vrange dc=0
-tran 2n 60u 0 $&edge_step
+tran 2n 100u 0 $&edge_step
 wrdata lock_high.txt v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
 alter @vrange[dc] = vdd_cs
-tran 16n 300u 0 $&edge_step_low
+tran 16n 560u 0 $&edge_step_low
 wrdata lock_low.txt v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
 .endc
 .csparam vdd_cs={vdd}
