@@ -12,15 +12,15 @@ tunes a current-starved ring VCO until they are equal, so F = 1/(R_REF·C_SW),
 with C_SW = 2 pF in the high range and 16 pF in the low range.
 
 Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices,
-resistors and MIM capacitors. This is a first cut: the whole circuit is
-simulated as a schematic, the core without wire loads. The core is drawn
-(`doc/layout.png`) and judged alone, extracted, by `signoff/funtick_core.toml`,
-but the whole-circuit benches do not run the extracted core yet.
+resistors and MIM capacitors. The whole circuit is simulated as a schematic,
+the core without wire loads. The core is drawn (`doc/layout.png`) and judged
+alone, extracted, by `signoff/funtick_core.toml`, but the whole-circuit
+benches do not run the extracted core yet.
 
 ## Block diagram
 
 ```
- funtick_bias         funtick_core
+ funtick_bias         funtick_core (drawn: layout/funtick_core.py)
  +------------+ ibranch +--------------------------------------------------+
  | beta       |-------->| mirror -> vr: R_REF, C_R -> hold -> hold2_r      |
  | multiplier |  iota   |        -> vc: C_IN+, slices -> hold -> hold2_c   |
@@ -137,7 +137,10 @@ listed in `signoff/pending`, which CI prints, with its reason.
 ## Verification
 
 Whole-circuit benches start near lock from initial conditions, except the
-start-up benches, and count output cycles. Final values are always taken from
+start-up benches, and count output cycles. They share one accuracy,
+`bench/accuracy.inc`: gear integration, reltol 1e-4, trtol 1, and a largest
+step of 1/500 of the nominal period (1 ns high range, 8 ns low range), the
+cure for the runs that stopped (design notes). Final values are always taken from
 cycles or runs that the judged figure does not include. The start-up benches
 take their final frequency from a separate run at the same corner that starts
 near lock with the bias running, and a start-up run that ends more than 1 %
@@ -145,13 +148,16 @@ away (2 % for the bias current) is charged its whole length.
 
 | Bench | Figures | Method |
 |---|---|---|
-| lock | f_high_khz, f_low_khz, range_ratio, power_uw | both ranges; mean over the last 32 of at least 64 locked cycles, refused unless the 32 before agree within 0.3 % |
+| lock | f_high_khz, f_low_khz, range_ratio, power_uw, scatter_high_pct, scatter_low_pct | both ranges, 100 us and 560 us; mean over the last 32 (high) or 16 (low) locked cycles, refused unless as many before agree within 0.1 %; the period scatter about a five-period moving average |
 | drift | drift_pct | the row's supply and temperature, then 1.2 V and 27 °C in the same deck |
 | startup | time_us | 10 us supply ramp and enable rising, high range |
 | startup_low | time_us | 10 us supply ramp in the low range |
 | step | settle_cycles, excursion_pct | 5.0 ± 0.25 % step calibrated on a free-running VCO copy, injected at ictl through 10 MΩ |
 | bias_start | settle_us | 1 ms supply ramp and enable rising |
 | mismatch | error_pct, offset_mv | fixed-seed DC runs of the OTA and the branch mirror |
+| mirror_ratio | ratio_error_pct | the branch mirror alone, r branch on R_REF and c branch held at v(vr); the planted mirror fault's row |
+| leakage | vc_vr_pct and the other held nodes | the core with its switches in their lock states and every held node at its lock voltage; off-state currents as shares of F |
+| soc_start | time_us, peak_khz | the integrator's start: 10 us ramp through a 10 Ω regulator output, tie cells and buffers on the pins, a kit flip-flop on clk, no initial conditions |
 | review_duty, review_switch, rref_tc, ota_op, ota_range, vco_tune, phases_timing | see the design review | block decks for the review's cases |
 | core_null (funtick_core.toml) | f_null_high_khz, f_null_low_khz, null_ratio, plate_spread_ff | extracted core, loop open, phases through transistor inverters; in each range one run at the nominal frequency and one at the frequency it predicts, the null between them with 1/hold2_c taken as linear in frequency; the plate spread from the extracted netlist |
 
