@@ -44,35 +44,37 @@ benches do not run the extracted core yet.
 
 ## Results
 
-All figures are from the schematic (no layout is extracted yet) and come
-from the sign-off run of the clean-clone `bash .ci/run` of 2026-12-23
-(`signoff run signoff/funtick.toml`, verdict SIGNOFF OPEN). A figure marked
-"stopped" was not measured because its ngspice run stopped with "timestep too
-small" (see the design notes). Rows not met are listed in `signoff/pending`
-with their reasons.
+The figures below are from the schematic (the whole-circuit benches do not
+run the extracted core yet) and come from the sign-off run of the clean-clone
+`bash .ci/run` of 2026-12-23 at 19:38 (`signoff run signoff/funtick.toml`).
+That run ended in SIGNOFF FAIL on one item, frequency_corners at fast_hot,
+which is now listed in `signoff/pending`. No whole run was made after that
+change. "Cut" marks a row whose runs were stopped at their time limit
+(`minutes` in `signoff/funtick.toml`), because at the whole-circuit accuracy
+they need more CPU time than CI can give. Every row not met is listed in
+`signoff/pending` with its reason.
 
 | Figure | Specification | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| High-range frequency (kHz) | 1940 to 2060 at tt, 1500 to 2700 | 1985.3 | 1621.5 | 2428.6 |
-| Low-range frequency (kHz) | | 248.06 | 202.82 | 298.25 |
-| Range ratio | 7.96 to 8.04 | 8.003 | 7.995 | 8.143 |
-| Power, high range (uW) | at most 20 at tt | 9.50 | 5.51 | 14.35 |
-| Drift, high range (%) | ±1.5 | -0.63 to -0.25 (one point stopped) | -0.39 to -0.12 (one point not locked) | -1.86 to +0.19 |
-| Drift, low range (%) | ±1.5 | stopped | -0.37 to -0.11 (two points stopped) | -3.50 to +0.56 (one point stopped) |
-| Mismatch error, 3σ (%) | ±1.5 | high range -0.96 to +0.66, low range -1.29 to +0.87 (100 samples each) | | |
-| OTA offset σ (mV, stretch) | at most 1 | 0.59 high range, 0.92 low range | | |
-| Start-up, high and low range | at most 100 us | stopped | stopped | stopped |
-| Step, high range: settle (cycles), excursion (%) | at most 60, at most 30 | stopped | 136, 0 | 203, 37 |
-| Step, low range | at most 60, at most 30 | stopped | stopped | stopped |
-| Bias start-up (us), ramp and enable | at most 50 | 0, 2.4 | 0, 2.8 | stopped |
+| High-range frequency (kHz) | 1940 to 2060 at tt, 1500 to 2700 | 1995.08 | 1627.83 | not locked at 100 us (2486 then 2478) |
+| Low-range frequency (kHz) | | 249.475 | 203.645 | not measured |
+| Range ratio | 7.96 to 8.04 | 7.9971 | 7.9934 | not measured |
+| Power, high range (uW) | at most 20 at tt | 9.41 | 5.41 | |
+| Period scatter after lock, high and low range (%) | at most 0.02 (design review) | 0.0010, 0.0003 | 0.0032, 0.0009 | |
+| Mismatch error, 3σ (%) | ±1.5 | met in both ranges (100 samples each) | | |
+| OTA offset σ (mV, stretch) | at most 1 | 0.63 high range, 0.88 low range | | |
+| Drift, both ranges | ±1.5 % | cut | cut | cut |
+| Start-up, high range, and integrator's start-up | at most 100 us | cut | cut | cut |
+| Start-up, low range | at most 800 us | cut (429.75 us in `signoff sim ... startup_low --corner tt`) | cut | cut |
+| Step, both ranges | at most 60 cycles, at most 30 % | cut | cut | cut |
 
-Block figures from the same run: OTA transconductance 1.57 uS (high range)
-and 0.20 uS (low range) at tt, gain 69 dB at tt and 45 dB at fast_hot in the
-low range, input V_SD at least 230 mV; share switch time constant 2.06 ns at
-ss, 85 °C and 1.08 V; held difference moving by 0.016 % (high range) and
-0.043 % (low range) of V_R between share duties of 0.4 and 0.6 at tt, but
-0.318 % at fast_hot in the low range; non-overlap gaps 8.5 to 12.5 ns; VCO
-floor 0.17 to 0.195 F against 0.2 F.
+Block rows met at every corner in that run: bias_startup, duty_independence,
+share_time_constant, lag_match, rref_residual, ota_input_headroom, ota_gain,
+the vctl window rows, assist_current, the phase rows and mirror_ratio. The VCO
+rows and leakage_vc are met where measured; the VCO's low-range tuning run at
+fast_hot stops in ngspice, and the leakage bench's operating point fails at
+slow_cold. The planted mirror fault (a finger dropped from one mirror unit)
+fails mirror_ratio.
 
 ### Drawn core
 
@@ -163,32 +165,38 @@ away (2 % for the bias current) is charged its whole length.
 
 ### CPU time
 
-The table below is `python3 tools/run_times.py` on the same clean-clone
-sign-off run. Each run is one single-threaded ngspice process, and signoff
-runs at most eight at a time on eight cores, so a run's span is close to its
-CPU time. Runs that stopped early in ngspice are short (the step run at tt,
-for example), so these times understate the finished benches.
+The table below is `python3 tools/run_times.py` on the clean-clone run named
+above. Each run is one single-threaded ngspice process. The tool takes a run's
+span from its deck to its last written file, so runs cut at their time limit
+show only their start: each drift run really used 2 minutes and each start-up,
+step and soc_start run 5 minutes. The mismatch samples ran beside the long
+lock runs and took about 53 s each, against 14 s alone.
 
 | Bench | Runs | One run at tt (s) | All runs (s) |
 |---|---|---|---|
-| bias_start | 3 | 6 | 16 |
-| drift | 24 | 368 | 8212 |
-| lock | 3 | 872 | 2600 |
-| mismatch | 200 | 14 | 3632 |
-| ota_assist | 3 | 1 | 2 |
-| ota_op | 6 | 1 | 8 |
-| ota_range | 6 | 0 | 2 |
-| phases_timing | 6 | 13 | 335 |
-| review_duty | 6 | 56 | 951 |
+| bias_start | 3 | 8 | 24 |
+| drift | 24 | 4 | 101 |
+| leakage | 6 | 35 | 307 |
+| lock | 3 | 2638 | 8052 |
+| mirror_ratio | 3 | 0 | 1 |
+| mismatch | 200 | 53 | 10539 |
+| ota_assist | 3 | 1 | 3 |
+| ota_op | 6 | 1 | 39 |
+| ota_range | 6 | 1 | 4 |
+| phases_timing | 6 | 19 | 400 |
+| review_duty | 6 | 96 | 1733 |
 | review_switch | 4 | 1 | 2 |
-| rref_tc | 3 | 0 | 1 |
-| startup | 3 | 424 | 1066 |
-| startup_low | 3 | 48 | 215 |
-| step | 6 | 22 | 5344 |
-| vco_tune | 6 | 59 | 356 |
+| rref_tc | 3 | 0 | 0 |
+| soc_start | 3 | 1 | 272 |
+| startup | 3 | 1 | 3 |
+| startup_low | 3 | 1 | 3 |
+| step | 6 | 3 | 20 |
+| vco_tune | 6 | 110 | 635 |
 
-The whole `.ci/run` took 52 minutes on eight cores (377 single-core
-minutes), against an aim of 30. About 60 single-core minutes of it are the
-200 mismatch samples, each of which spends most of its 14 s loading the kit's
-models, and the drift bench takes 137. Runs that complete instead of stopping
-will lengthen the step and start-up benches.
+All runs: 369 min of single-core time, 46 min on 8 cores.
+
+The whole `.ci/run` took 64 minutes on eight cores (3835 s), against an aim of
+30, with both configurations running side by side. The lock runs (about 45
+minutes each at the whole-circuit accuracy) set its length. Counting the cut
+runs at their limits, the whole-circuit configuration used about 490
+single-core minutes and the drawn core's about 100, far over the aim of 200.
