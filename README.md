@@ -91,7 +91,7 @@ between two dummies, and the fingers of one device are joined at every joint
 of the stack. The OTA's input pair is common-centroid, and its two load stacks
 are interleaved unit by unit with both centroids on the row's centre. R_REF and
 R_Z segments alternate between dummies, and the C and R hold paths are mirror
-images. The figures below are from `signoff run signoff/funtick_core.toml -j 2`
+images. The figures below are from a `signoff run signoff/funtick_core.toml -j 2` of 2026-12-23 on the present netlist; the clean-clone CI run of that day also ended in SIGNOFF PASS on this configuration
 (SIGNOFF PASS). The null is the phase frequency at which hold2_c equals
 hold2_r, with the loop open and the phases driven by transistor inverters
 (bench `core_null`).
