@@ -51,7 +51,7 @@ foreach range 0 1
   alter iota dc = 100n/(1+7*$range)
   foreach pass 1 2
     setplot const
-    let cycles = 160 - 130*$range
+    let cycles = 90 - 70*$range
     let period = 1/$frequency
     let high = period/2
     let share_width = high - gap_cs - 1n

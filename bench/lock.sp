@@ -5,7 +5,8 @@ Funtick locked frequency and power, both ranges
 .include "$ROOT/bench/harness.inc"
 .include "$ROOT/bench/near_lock.inc"
 .include "$ROOT/bench/accuracy.inc"
-.param low_range=0 v_lock=0.3 vctl_lock=0.53
+.param low_range=0 v_lock=0.3
+.include "$ROOT/bench/lock_point.inc"
 
 vsupply vdd 0 dc {vdd}
 venable enable 0 dc {vdd}
@@ -15,12 +16,11 @@ venable enable 0 dc {vdd}
 .control
 set num_threads=1
 save v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
-alter vrange dc=0
 tran 2n 100u 0 $&edge_step
 wrdata lock_high.txt v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
-alter @vrange[dc] = vdd_cs
+alterparam low_range=1
+reset
 tran 16n 560u 0 $&edge_step_low
 wrdata lock_low.txt v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
 .endc
-.csparam vdd_cs={vdd}
 .end

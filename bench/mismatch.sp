@@ -1,5 +1,8 @@
 OTA offset and branch-mirror ratio, one mismatch sample
 .param v_r=0.3
+* the offset as the input that nulls the output current, in one operating point: the bench
+* feedback drives inp until i(vout) is a few fA, where a sweep took 600 iterations a point
+.param null_gain=-1e10
 .option method=gear reltol=1e-6 abstol=1e-15
 .csparam v_r_cs={v_r}
 
@@ -15,9 +18,13 @@ vvc vc 0 dc {v_r}
 set num_threads=1
 op
 let ratio = i(vvc)/i(vvr)
-dc vdifference -20m 20m 0.2m
-meas dc offset when i(vout)=0
-let error = 100*(op1.ratio - 1 - offset/v_r_cs)
+let offset = v(inp) - v(inn)
+let residual = abs(i(vout))
+if residual > 1e-12
+  echo "the null loop left $&residual A in vout"
+  quit 1
+end
+let error = 100*(ratio - 1 - offset/v_r_cs)
 let offset_mv = 1000*offset
 echo "offset_mv = $&offset_mv"
 echo "error_pct = $&error"

@@ -46,7 +46,9 @@ echo "period_ns = $&period_ns"
 destroy all
 
 save v(xcore.hold2_c) v(xcore.hold2_r) v(xcore.vr)
-let settle = 100*$period_lock
+* vc settles with a time constant of about 10 cycles in the high range and 2 in the low range
+let settle = (60 - 35*range_cs)*$period_lock
+let step = $period_lock/250
 let window = settle - 5*$period_lock
 foreach duty 40 60
   let high = $duty/100*$period_lock
@@ -59,7 +61,7 @@ foreach duty 40 60
   alter @vtrack[pulse] = [ 0 $&vdd_cs $&gap_cs 1n 1n $&track_width $period_lock ]
   alter @vreset[pulse] = [ 0 $&vdd_cs $&reset_start 1n 1n $&reset_width $period_lock ]
   alter @vtransfer[pulse] = [ 0 $&vdd_cs $&reset_start 1n 1n $&transfer_width $period_lock ]
-  tran 2n $&settle
+  tran $&step $&settle
   let held = v(xcore.hold2_c) - v(xcore.hold2_r)
   meas tran difference avg held from=$&window to=$&settle
   meas tran reference avg v(xcore.vr) from=$&window to=$&settle
