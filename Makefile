@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/funtick.toml
 
-.PHONY: run test unit signoff tables cases clean layout
+.PHONY: run test unit signoff long tables cases clean layout
 
 # whole oscillator at tt, both ranges
 run:
@@ -21,6 +21,12 @@ signoff: layout
 	wait $$core; drawn=$$?; \
 	cat build/funtick_core.log; \
 	test $$whole -eq 0 && test $$drawn -eq 0
+
+# the whole-circuit runs that CI cuts at one minute, run whole; about ten
+# single-core hours, outside CI; its figures go into the README with the run named
+long: layout
+	sed 's/^minutes = 1$$/minutes = 90/' $(CONFIG) > build/long.toml
+	signoff run build/long.toml
 
 # generated inputs, committed with their generators
 tables:

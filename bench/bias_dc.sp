@@ -1,4 +1,5 @@
 funtick_bias operating point with the branch mirror and the ota diode as loads
+.include "$ROOT/cells/core/mirror.spice"
 
 .include "$ROOT/cells/core/mirror.spice"
 

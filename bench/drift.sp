@@ -1,6 +1,5 @@
 Funtick drift at one supply and temperature against 1.2 V and 27 C
 .include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-.include "$ROOT/cells/funtick_core.spice"
 .include "$ROOT/cells/funtick.spice"
 .include "$ROOT/bench/harness.inc"
 .include "$ROOT/bench/near_lock.inc"

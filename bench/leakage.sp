@@ -1,5 +1,6 @@
 Off-state current into the core's held nodes at lock, as a frequency error
-.include "$ROOT/cells/funtick_core.spice"
+.include "$ROOT/cells/core/mirror.spice"
+.include "$ROOT/cells/core/rref.spice"
 .param v_r=0.3 vctl_lock=0.56 iota_bias={100n/(1+7*low_range)}
 .param period={0.5u*(1+7*low_range)} c_sw={2p*(1+7*low_range)}
 .option method=gear reltol=1e-6 abstol=1e-15
@@ -30,8 +31,8 @@ vtransfer transfer 0 dc 0
 vforce_vc xcore.vc 0 dc {v_r}
 vforce_vr xcore.vr 0 dc {v_r}
 * hold1_c is forced against vc, so that it follows vc while it tracks
-vforce_hold1_c xcore.xholdc.hold1 xcore.vc dc 0
-vforce_hold1_r xcore.xholdr.hold1 0 dc {v_r}
+vforce_hold1_c xcore.xholdc_hold1 xcore.vc dc 0
+vforce_hold1_r xcore.xholdr_hold1 0 dc {v_r}
 vforce_hold2_c xcore.hold2_c 0 dc {v_r}
 vforce_hold2_r xcore.hold2_r 0 dc {v_r}
 vforce_vctl vctl 0 dc {vctl_lock}

@@ -1,11 +1,10 @@
 Funtick locked frequency and power, both ranges
 .include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-.include "$ROOT/cells/funtick_core.spice"
 .include "$ROOT/cells/funtick.spice"
 .include "$ROOT/bench/harness.inc"
 .include "$ROOT/bench/near_lock.inc"
 .include "$ROOT/bench/accuracy.inc"
-.param low_range=0 v_lock=0.3
+.param low_range=0
 .include "$ROOT/bench/lock_point.inc"
 
 vsupply vdd 0 dc {vdd}

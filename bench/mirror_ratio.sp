@@ -1,4 +1,6 @@
 Branch-mirror ratio, r branch into r_ref and c branch held at the same voltage
+.include "$ROOT/cells/core/mirror.spice"
+.include "$ROOT/cells/core/rref.spice"
 .option method=gear reltol=1e-6 abstol=1e-15
 
 vsupply vdd 0 dc {vdd}

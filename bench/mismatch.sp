@@ -1,4 +1,5 @@
 OTA offset and branch-mirror ratio, one mismatch sample
+.include "$ROOT/cells/core/mirror.spice"
 .param v_r=0.3
 * the offset as the input that nulls the output current, in one operating point: the bench
 * feedback drives inp until i(vout) is a few fA, where a sweep took 600 iterations a point

@@ -1,3 +1,4 @@
+.include "$ROOT/cells/core/ota.spice"
 * ota with its inputs around v_r, iota from a -100 V source through a resistor, out held mid-window
 .param iota_bias={100n/(1+7*low_range)}
 vsupply vdd 0 dc {vdd}

@@ -1,5 +1,5 @@
 Held difference against share duty, core driven by bench phases
-.include "$ROOT/cells/funtick_core.spice"
+.include "$ROOT/cells/core/rref.spice"
 .param period={0.5u*(1+7*low_range)} gap=10n lead=3n
 .option method=gear reltol=1e-4
 .csparam period_cs={period} gap_cs={gap} lead_cs={lead} vdd_cs={vdd} range_cs={low_range}

@@ -1,4 +1,6 @@
 Share and track switch time constants
+.include "$ROOT/cells/core/slice.spice"
+.include "$ROOT/cells/core/sample_hold.spice"
 .param v_node=0.3
 .option method=gear reltol=1e-4
 .csparam v_node_cs={v_node}

@@ -1,4 +1,5 @@
 rref over temperature at the branch current
+.include "$ROOT/cells/core/rref.spice"
 
 xdut top 0 0 rref
 ibranch 0 top dc 1.2u

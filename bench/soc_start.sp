@@ -1,6 +1,5 @@
 Funtick start-up as an SoC integrator connects it, high range
 .include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-.include "$ROOT/cells/funtick_core.spice"
 .include "$ROOT/cells/funtick.spice"
 .include "$ROOT/bench/accuracy.inc"
 

@@ -1,6 +1,5 @@
 Funtick start-up, high range, from a supply ramp and from enable rising
 .include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-.include "$ROOT/cells/funtick_core.spice"
 .include "$ROOT/cells/funtick.spice"
 .include "$ROOT/bench/harness.inc"
 .include "$ROOT/bench/accuracy.inc"

@@ -1,6 +1,5 @@
 Funtick start-up from rest in the low range
 .include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-.include "$ROOT/cells/funtick_core.spice"
 .include "$ROOT/cells/funtick.spice"
 .include "$ROOT/bench/harness.inc"
 .include "$ROOT/bench/preset.inc"
