@@ -38,10 +38,14 @@ xslice7 vc plate7 share_b reset_b vss slice
 xholdc vc hold2_c track transfer vss sample_hold
 xholdr vr hold2_r track transfer vss sample_hold
 
-* ota into r_z and c_out; r_z*c_out = r_ref*c_in+
+* ota into r_z and c_out; r_z*c_out = r_ref*c_in+, which puts the zero on the vc pole
 * the start-up assist charges c_out, so that vctl takes no step across r_z
 xota vdd vss hold2_c hold2_r vctl zout iota enable ota
+
+* r_z is two r_ref in parallel and c_out twenty units (40 pF), so the loop gain is half that of
+* one r_ref on ten units, which damps the lock, and the zero stays in place
 xrz vctl zout vss rref
+xrz2 vctl zout vss rref
 xcout0 zout vss cap_cmim w=36.46u l=36.46u
 xcout1 zout vss cap_cmim w=36.46u l=36.46u
 xcout2 zout vss cap_cmim w=36.46u l=36.46u
@@ -52,6 +56,16 @@ xcout6 zout vss cap_cmim w=36.46u l=36.46u
 xcout7 zout vss cap_cmim w=36.46u l=36.46u
 xcout8 zout vss cap_cmim w=36.46u l=36.46u
 xcout9 zout vss cap_cmim w=36.46u l=36.46u
+xcout10 zout vss cap_cmim w=36.46u l=36.46u
+xcout11 zout vss cap_cmim w=36.46u l=36.46u
+xcout12 zout vss cap_cmim w=36.46u l=36.46u
+xcout13 zout vss cap_cmim w=36.46u l=36.46u
+xcout14 zout vss cap_cmim w=36.46u l=36.46u
+xcout15 zout vss cap_cmim w=36.46u l=36.46u
+xcout16 zout vss cap_cmim w=36.46u l=36.46u
+xcout17 zout vss cap_cmim w=36.46u l=36.46u
+xcout18 zout vss cap_cmim w=36.46u l=36.46u
+xcout19 zout vss cap_cmim w=36.46u l=36.46u
 
 * replica of the eight slices' off-state current on vr, so that it cancels in the ratio
 xreplica vr vss vss vss sg13_lv_nmos w=4.8u l=0.13u ng=8 as=1.60p ad=1.60p ps=15.04u pd=15.04u
