@@ -424,14 +424,18 @@ def place_switches(kit, row, names, x):
 
 
 def place_resistors(kit, row, names, x):
-    # r_ref and r_z segments alternate between two dummies
-    ref = [("rhigh", "ref_mid", "vr"), ("rppd", "ref_mid", "ref_n1"), ("rppd", "ref_n2", "ref_n1"),
-           ("rppd", "ref_n2", "ref_n3"), ("rppd", "vss", "ref_n3")]
-    out = [("rhigh", "z_mid", "vctl"), ("rppd", "z_mid", "z_n1"), ("rppd", "z_n2", "z_n1"),
-           ("rppd", "z_n2", "z_n3"), ("rppd", "zout", "z_n3")]
+    # between two dummies each r_ref segment sits between the same segments of the two r_z halves
+    def segments(prefix, top, bottom):
+        return [("rhigh", f"{prefix}_mid", top), ("rppd", f"{prefix}_mid", f"{prefix}_n1"),
+                ("rppd", f"{prefix}_n2", f"{prefix}_n1"), ("rppd", f"{prefix}_n2", f"{prefix}_n3"),
+                ("rppd", bottom, f"{prefix}_n3")]
+
+    ref = segments("ref", "vr", "vss")
+    out = segments("z", "vctl", "zout")
+    out2 = segments("z2", "vctl", "zout")
     x = place_resistor(kit, row, names["rppd"], x, "vss", "vss") + 2.0
-    for pair in zip(ref, out):
-        for kind, low, high in pair:
+    for group in zip(out, ref, out2):
+        for kind, low, high in group:
             x = place_resistor(kit, row, names[kind], x, low, high) + 2.0
     return place_resistor(kit, row, names["rppd"], x, "vss", "vss")
 
@@ -487,12 +491,13 @@ def cap_rows(kit, names):
     plate = (PLATE_AT[0], PLATE_AT[1])
     bottom = (BOTTOM_AT[0], BOTTOM_AT[1])
 
-    # c_out, ten units
-    row = Row("c_out")
-    x = 0.0
-    for _ in range(10):
-        x = place_unit(row, unit, width, height, x, [(*plate, "zout"), (*bottom, "vss")])
-    rows.append(row)
+    # c_out, two rows of ten units
+    for half in range(2):
+        row = Row(f"c_out{half}")
+        x = 0.0
+        for _ in range(10):
+            x = place_unit(row, unit, width, height, x, [(*plate, "zout"), (*bottom, "vss")])
+        rows.append(row)
 
     # holds about c_r, then r_ref and r_z
     row = Row("holds")
