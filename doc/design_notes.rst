@@ -100,6 +100,19 @@ Wide single fingers leave the model's range.
    four 5 um fingers (a DC deck of single devices at tt, not kept). Devices wider than about 10 um are now written with ng
    fingers of at most 10 um.
 
+Loop ringing after lock.
+   With C_OUT at 20 pF and R_Z equal to R_REF the loop rang for about 60
+   cycles after lock, with an undershoot of about 50 % after the first peak
+   and a ring period of about 40 cycles (lock deck cut to 40 us, at tt). At
+   fast_hot the ringing was far worse. The crossover sat too near F/30,
+   where the sampling delay and the poles of the holds leave too little
+   phase margin. C_OUT is now twenty units (40 pF) and R_Z two R_REF in
+   parallel, which halves the loop gain V_R·K_v·g_m/(s·C_OUT) and keeps
+   R_Z·C_OUT equal to R_REF·C_IN+, so the zero stays on the vc pole. A test
+   copy of the whole circuit with this loop filter (lock deck, 40 us,
+   trapezoidal integration, not kept) undershot by 18 % at tt. The lock
+   bench has not been rerun on the new core.
+
 VCO and phase generator
 -----------------------
 
