@@ -89,24 +89,30 @@ every finger has a share switch's shape and surroundings. The branch mirror's
 fingers, each a stack of three 8 um units, are interdigitated about one centre
 between two dummies, and the fingers of one device are joined at every joint
 of the stack. The OTA's input pair is common-centroid, and its two load stacks
-are interleaved unit by unit with both centroids on the row's centre. R_REF and
-R_Z segments alternate between dummies, and the C and R hold paths are mirror
-images. The figures below are from a `signoff run signoff/funtick_core.toml -j 2` of 2026-12-23 on the present netlist; the clean-clone CI run of that day also ended in SIGNOFF PASS on this configuration
-(SIGNOFF PASS). The null is the phase frequency at which hold2_c equals
-hold2_r, with the loop open and the phases driven by transistor inverters
-(bench `core_null`).
+are interleaved unit by unit with both centroids on the row's centre. R_Z is
+two copies of R_REF in parallel, and between two dummies each R_REF segment
+sits between the same segments of the two copies. C_OUT is two rows of ten
+units. The C and R hold paths are mirror images. The null is the phase
+frequency at which hold2_c equals hold2_r, with the loop open and the phases
+driven by transistor inverters (bench `core_null`). The tt column is from
+`signoff sim signoff/funtick_core.toml core_null --corner tt` on the present
+core. The slow_cold and fast_hot columns are from a `signoff run
+signoff/funtick_core.toml -j 2` of 2026-12-23 on the core with one R_Z and ten
+C_OUT units, which ended in SIGNOFF PASS, as did the clean-clone CI run of
+that day. They have not been rerun on the present core.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| High-range null (kHz) | 1982.25 | 1619.60 | 2461.73 |
-| Low-range null (kHz) | 248.066 | 202.602 | 308.197 |
-| Null ratio (7.96 to 8.04) | 7.9908 | 7.9940 | 7.9875 |
+| High-range null (kHz) | 1983.3 | 1619.60 | 2461.73 |
+| Low-range null (kHz) | 248.09 | 202.602 | 308.197 |
+| Null ratio (7.96 to 8.04) | 7.9942 | 7.9940 | 7.9875 |
 | Plate capacitance spread (fF, at most 2) | 0.045 | 0.045 | 0.045 |
 
-DRC has no violation in the kit's KLayout deck, LVS matches 157 devices and
-13 ports, the extracted wiring is 3437 fF and the area is 0.259 mm². The run
-notes that the core_null operating point converged only by ngspice's
-transient fallback. Mismatch is not simulated on the drawn core.
+DRC has no violation in the kit's KLayout deck, LVS matches 172 devices and
+13 ports, the extracted wiring is 3669 fF and the area is 0.283 mm²
+(`signoff run signoff/funtick_core.toml --only drawn -j 2` on the present
+core). The core_null operating point converges only by ngspice's transient
+fallback. Mismatch is not simulated on the drawn core.
 
 ## Use
 
