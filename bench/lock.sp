@@ -10,16 +10,16 @@ Funtick locked frequency and power, both ranges
 vsupply vdd 0 dc {vdd}
 venable enable 0 dc {vdd}
 
-* 150 and 105 cycles at the slowest corner frequencies, 1.5 MHz and 187 kHz;
-* the loop rings for about 60 cycles after the near-lock start
+* 75 and 47 cycles at the slowest corner frequencies, 1.5 MHz and 187 kHz; from the
+* near-lock start the loop settles within 0.1 % in about 40 and 20 cycles
 .control
 set num_threads=1
 save v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
-tran 2n 100u 0 $&edge_step
+tran 2n 50u 0 $&edge_step
 wrdata lock_high.txt v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
 alterparam low_range=1
 reset
-tran 16n 560u 0 $&edge_step_low
+tran 16n 250u 0 $&edge_step_low
 wrdata lock_low.txt v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
 .endc
 .end

@@ -4,7 +4,8 @@ Funtick start-up from rest in the low range
 .include "$ROOT/bench/harness.inc"
 .include "$ROOT/bench/preset.inc"
 .include "$ROOT/bench/accuracy.inc"
-.param low_range=1 v_lock=0.3 vctl_lock=0.56
+.param low_range=1
+.include "$ROOT/bench/lock_point.inc"
 
 * 10 us supply ramp, enable tied to it
 vsupply vdd 0 pwl(0 0 10u {vdd})

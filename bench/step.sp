@@ -4,7 +4,8 @@ Funtick loop step response, calibrated on a free-running VCO copy
 .include "$ROOT/bench/harness.inc"
 .include "$ROOT/bench/near_lock.inc"
 .include "$ROOT/bench/accuracy.inc"
-.param v_lock=0.3 vctl_lock=0.56 v_ictl=0.45
+.include "$ROOT/bench/lock_point.inc"
+.param v_ictl=0.45
 .param cycle={1/(1.5meg/(1+7*low_range))}
 .param t_step={48*cycle} t_stop={t_step+95*cycle}
 .csparam cycle_cs={cycle} t_step_cs={t_step} t_stop_cs={t_stop} vdd_cs={vdd} low_cs={low_range}

@@ -303,8 +303,9 @@ Whole-circuit stops traced to kilovolt Newton iterates.
 
    Counting iterates above 10 V over the first 60 us of the same deck (supply
    through 1 mOhm, reltol 1e-4, trtol 1) gave more than 30 with a largest
-   step of 5 ns and none with 1 ns. Every whole-circuit deck now includes
-   ``bench/accuracy.inc`` (gear, reltol 1e-4, trtol 1, largest step 1 ns),
+   step of 5 ns and none with 1 ns. Every whole-circuit deck then included
+   ``bench/accuracy.inc`` (gear, reltol 1e-4, trtol 1, largest step 1 ns,
+   later the trapezoidal rule at 2 ns, see the entry on CPU time),
    gmin and rshunt are gone, and the bench supplies are ideal sources, except
    in the integrator's bench, which has its regulator's own resistance.
 
@@ -316,6 +317,52 @@ The period wander after lock was numerical.
    tt, ``scatter_high_pct``), and the lock check is back at 0.1 %. What is
    left after lock is the loop ringing by about ±0.05 % over some 40 cycles,
    which the moving average keeps out of the scatter.
+
+Whole-circuit CPU time.
+   At gear with a largest step of 1 ns a high-range microsecond cost about
+   10 CPU seconds, 90 % of it in the evaluation of some 330 PSP devices
+   (``rusage`` of a 10 us lock deck at tt: 80,742 Newton iterations, 218 s of
+   239 s in matrix load). KLU and a looser trtol changed nothing, and a
+   4 ns largest step moved the edges by 0.055 % of a period against a 0.5 ns
+   reference, because the accuracy of the edges rests on the largest step.
+   The trapezoidal rule with a 2 ns step kept the edges within 0.006 % of
+   the same reference (gear at 1 ns: 0.009 %) with 30 % fewer iterations, and
+   lock at tt then gave 1995.0 kHz, 249.47 kHz and scatter of 0.0010 % and
+   0.0006 %, the figures of the gear runs. Every whole-circuit deck now uses
+   it through ``bench/accuracy.inc``.
+
+Acquisition at fast_hot from a tt starting point.
+   The lock runs started every corner from the control voltage that locks
+   at tt (0.53 V) and from V_R = 0.3 V on the held nodes. At fast_hot that
+   is 63 % below the locked frequency, the OTA and its assist slewed C_OUT
+   for tens of cycles, and the frequency swung from -63 % to +118 % and back
+   before it decayed (lock at fast_hot, 100 us). The near-lock state now
+   comes from ``bench/lock_point.inc`` for each corner (vctl from each
+   corner's tuning curve, V_R from each corner's lock run), and the
+   acquisition from rest is left to the start-up benches.
+
+Mismatch samples spent a minute each in a DC sweep.
+   The offset was found by sweeping the input difference over 201 points at
+   reltol 1e-6, which took 126,288 Newton iterations (58 s) a sample, and
+   the crossing it gave moved by 0.03 mV with the sweep's step. The mismatch
+   bench now closes a bench feedback loop from the OTA's output current to
+   its input and reads the offset from one operating point (1.3 s a sample,
+   0.0016 mV from the 201-point sweep on the same sample).
+
+Duty dependence of the extracted core in the low range.
+   On the extracted core the held difference moves by -0.064 % of V_R
+   between share duties of 0.4 and 0.6 in the low range at tt (review_duty,
+   both 25 and 100 settling cycles), against +0.030 % on the schematic. The
+   charge delivered in a cycle does not depend on the duty, so the shift
+   comes from a wiring capacitance of the drawn core that holds charge from
+   one phase to the next. It has not been traced to a net yet, and the row
+   is listed.
+
+Leakage bench on the extracted core.
+   The leakage bench's operating point fails to converge in the low range
+   on the extracted core at tt (the DC sweep of vc stops at 0.2875 V in
+   emirror_c), where the schematic converged. The high range gives a total
+   of -0.171 % over every held node at tt, most of it the -573 pA into vctl.
 
 The integrator's bench stops in the kit flip-flop.
    The soc_start bench feeds the IP from a 10 ohm regulator output, ties

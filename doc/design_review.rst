@@ -233,17 +233,18 @@ Review of the first cut
        units.
      - The drawn core's configuration (``signoff/funtick_core.toml``): row
        ``plate_spread`` from the extracted netlist (under 2 fF) and the
-       null ratio of the extracted core (``core_null_ratio``). The range
-       ratio of the extracted core in the whole loop is still open
-       (``extracted_loop``).
+       null ratio of the extracted core (``core_null_ratio``), and
+       ``range_ratio`` from the lock bench, which runs the extracted core
+       in the whole loop.
    * - 19
      - Whole-circuit transients stop with "timestep too small", a NaN in the
        whole solution.
      - high
      - Traced to Newton iterates at kilovolts after a step across a clock
        edge (design notes). Every whole-circuit deck includes one accuracy,
-       whose largest step is 1/500 of the nominal period; the VCO's 200 um
-       device and the bias start-up stack were mended.
+       whose largest step is 1/250 of the nominal period with the
+       trapezoidal rule; the VCO's 200 um device and the bias start-up
+       stack were mended.
      - Every whole-circuit bench at every corner; the rows still pending
        name the runs that do not finish yet.
    * - 20
@@ -258,6 +259,19 @@ Review of the first cut
      - high
      - Shorter whole-circuit runs counted in cycles, the low range judged on
        fewer locked cycles.
-     - The CPU table in the README. The finer accuracy of finding 20 costs
-       more than the shorter runs save, so the 200 single-core minute aim is
-       still open.
+     - The CPU table in the README. The mismatch offset now comes from one
+       operating point a sample, the trapezoidal rule takes 30 % fewer
+       iterations, and the lock runs start from each corner's own near-lock
+       state; drift, start-up and step runs are cut in CI and run whole by
+       ``make long``.
+   * - 22
+     - The loop rang for about 60 cycles after lock (50 % undershoot at tt)
+       and swung from -63 % to +118 % at fast_hot, because the crossover sat
+       near F/30.
+     - high
+     - C_OUT doubled to 40 pF and R_Z halved (two R_REF in parallel), which
+       halves the loop gain and keeps the zero on the vc pole; each
+       corner's lock run starts from its own near-lock state.
+     - ``frequency_corners`` and ``range_ratio`` through the lock bench's
+       0.1 % lock check at every corner; ``settle_high``,
+       ``settle_low``, ``excursion_high`` and ``excursion_low``.

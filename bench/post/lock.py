@@ -17,8 +17,8 @@ def locked(name, t_end, cycles):
     return frequency, power, held, period_scatter(edges, cycles)
 
 
-high, power_high, held_high, scatter_high = locked("lock_high.txt", 100e-6, 32)
-low, power_low, held_low, scatter_low = locked("lock_low.txt", 560e-6, 16)
+high, power_high, held_high, scatter_high = locked("lock_high.txt", 50e-6, 16)
+low, power_low, held_low, scatter_low = locked("lock_low.txt", 250e-6, 16)
 emit("f_high_khz", high / 1e3)
 emit("f_low_khz", low / 1e3)
 emit("range_ratio", high / low)
