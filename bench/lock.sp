@@ -10,12 +10,12 @@ Funtick locked frequency and power, both ranges
 vsupply vdd 0 dc {vdd}
 venable enable 0 dc {vdd}
 
-* 75 and 47 cycles at the slowest corner frequencies, 1.5 MHz and 187 kHz; from the
+* 90 and 47 cycles at the slowest corner frequencies, 1.5 MHz and 187 kHz; from the
 * near-lock start the loop settles within 0.1 % in about 40 and 20 cycles
 .control
 set num_threads=1
 save v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
-tran 2n 50u 0 $&edge_step
+tran 2n 60u 0 $&edge_step
 wrdata lock_high.txt v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
 alterparam low_range=1
 reset

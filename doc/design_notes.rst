@@ -328,8 +328,12 @@ Whole-circuit CPU time.
    The trapezoidal rule with a 2 ns step kept the edges within 0.006 % of
    the same reference (gear at 1 ns: 0.009 %) with 30 % fewer iterations, and
    lock at tt then gave 1995.0 kHz, 249.47 kHz and scatter of 0.0010 % and
-   0.0006 %, the figures of the gear runs. Every whole-circuit deck now uses
-   it through ``bench/accuracy.inc``.
+   0.0006 %, the figures of the gear runs. With a 16 ns largest step in the
+   low range the lock run on the extracted core stopped at 139.9 us at tt
+   ("timestep too small" at 2e-20 s) and the low-range step run at 91.5 us
+   (in the copy's phase generator), and with 8 ns the lock run ran to the
+   end, so the low range keeps 8 ns. Every whole-circuit deck uses this accuracy
+   through ``bench/accuracy.inc``.
 
 Acquisition at fast_hot from a tt starting point.
    The lock runs started every corner from the control voltage that locks

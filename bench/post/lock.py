@@ -17,7 +17,7 @@ def locked(name, t_end, cycles):
     return frequency, power, held, period_scatter(edges, cycles)
 
 
-high, power_high, held_high, scatter_high = locked("lock_high.txt", 50e-6, 16)
+high, power_high, held_high, scatter_high = locked("lock_high.txt", 60e-6, 16)
 low, power_low, held_low, scatter_low = locked("lock_low.txt", 250e-6, 16)
 emit("f_high_khz", high / 1e3)
 emit("f_low_khz", low / 1e3)

@@ -12,10 +12,10 @@ tunes a current-starved ring VCO until they are equal, so F = 1/(R_REF·C_SW),
 with C_SW = 2 pF in the high range and 16 pF in the low range.
 
 Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices,
-resistors and MIM capacitors. The whole circuit is simulated as a schematic,
-the core without wire loads. The core is drawn (`doc/layout.png`) and judged
-alone, extracted, by `signoff/funtick_core.toml`, but the whole-circuit
-benches do not run the extracted core yet.
+resistors and MIM capacitors. The core is drawn (`doc/layout.png`) and judged
+alone, extracted, by `signoff/funtick_core.toml`. Every whole-circuit bench
+runs the core as Magic extracts it from that drawing, with its wiring
+capacitance, and the other blocks as schematics.
 
 ## Block diagram
 
@@ -119,6 +119,7 @@ fallback. Mismatch is not simulated on the drawn core.
     make run     # the whole oscillator at tt in both ranges: frequencies, range ratio and power
     make test    # everything CI runs: the measurement tests and the sign-off run
     make layout  # build/funtick_core.gds (needs gdstk from PyPI); make doc/layout.png redraws the picture
+    make long    # the drift, start-up and step runs that CI cuts, run whole (about ten single-core hours)
 
 The project needs `signoff`, the sign-off command installed on the design
 machines (with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`). `make test`
@@ -146,9 +147,10 @@ listed in `signoff/pending`, which CI prints, with its reason.
 
 Whole-circuit benches start near lock from initial conditions, except the
 start-up benches, and count output cycles. They share one accuracy,
-`bench/accuracy.inc`: gear integration, reltol 1e-4, trtol 1, and a largest
-step of 1/500 of the nominal period (1 ns high range, 8 ns low range), the
-cure for the runs that stopped (design notes). Final values are always taken from
+`bench/accuracy.inc`: trapezoidal integration, reltol 1e-4, trtol 1, and a
+largest step of 2 ns in the high range and 8 ns in the low range, the cure
+for the runs that stopped (design notes). The lock runs start from each
+corner's own near-lock state (`bench/lock_point.inc`). Final values are always taken from
 cycles or runs that the judged figure does not include. The start-up benches
 take their final frequency from a separate run at the same corner that starts
 near lock with the bias running, and a start-up run that ends more than 1 %
@@ -156,17 +158,17 @@ away (2 % for the bias current) is charged its whole length.
 
 | Bench | Figures | Method |
 |---|---|---|
-| lock | f_high_khz, f_low_khz, range_ratio, power_uw, scatter_high_pct, scatter_low_pct | both ranges, 100 us and 560 us; mean over the last 32 (high) or 16 (low) locked cycles, refused unless as many before agree within 0.1 %; the period scatter about a five-period moving average |
+| lock | f_high_khz, f_low_khz, range_ratio, power_uw, scatter_high_pct, scatter_low_pct | both ranges, 60 us and 250 us; mean over the last 16 locked cycles, refused unless the 16 before agree within 0.1 %; the period scatter about a five-period moving average |
 | drift | drift_pct | the row's supply and temperature, then 1.2 V and 27 °C in the same deck |
 | startup | time_us | 10 us supply ramp and enable rising, high range |
 | startup_low | time_us | 10 us supply ramp in the low range |
 | step | settle_cycles, excursion_pct | 5.0 ± 0.25 % step calibrated on a free-running VCO copy, injected at ictl through 10 MΩ |
 | bias_start | settle_us | 1 ms supply ramp and enable rising |
-| mismatch | error_pct, offset_mv | fixed-seed DC runs of the OTA and the branch mirror |
+| mismatch | error_pct, offset_mv | fixed-seed operating points of the OTA and the branch mirror; a bench feedback source from the OTA's output current to its input finds the offset |
 | mirror_ratio | ratio_error_pct | the branch mirror alone, r branch on R_REF and c branch held at v(vr); the planted mirror fault's row |
 | leakage | vc_vr_pct and the other held nodes | the core with its switches in their lock states and every held node at its lock voltage; off-state currents as shares of F |
 | soc_start | time_us, peak_khz | the integrator's start: 10 us ramp through a 10 Ω regulator output, tie cells and buffers on the pins, a kit flip-flop on clk, no initial conditions |
-| review_duty, review_switch, rref_tc, ota_op, ota_range, vco_tune, phases_timing | see the design review | block decks for the review's cases |
+| review_duty, review_switch, rref_tc, ota_op, ota_range, vco_tune, phases_timing | see the design review | block decks for the review's cases; `python3 tools/crossings.py` runs them once at the crossings of the specification's ranges and writes `doc/crossings.rst` |
 | core_null (funtick_core.toml) | f_null_high_khz, f_null_low_khz, null_ratio, plate_spread_ff | extracted core, loop open, phases through transistor inverters; in each range one run at the nominal frequency and one at the frequency it predicts, the null between them with 1/hold2_c taken as linear in frequency; the plate spread from the extracted netlist |
 
 ### CPU time
