@@ -53,13 +53,15 @@ meas tran a1 when v(clk_copy)=$&half rise=11 td=$&after
 let moved = (b1 - b0)/(a1 - a0) - 1
 let amplitude = 0.1*0.05/moved
 echo "calibration moved $&moved for 0.1 V, step of $&amplitude V"
+* kept as text, because the stepped run's plot no longer holds the vector
+set step_volts = "$&amplitude"
 
 * stepped run: the calibrated step on both
 alter @estep_loop[gain] = amplitude
 alter @estep_copy[gain] = amplitude
 tran 2n $&t_stop_cs 0 $&largest
 wrdata step.txt v(clk) v(clk_copy)
-echo "step_volts = $&amplitude"
+echo "step_volts = $step_volts"
 echo "step_time_s = $&t_step_cs"
 echo "step_stop_s = $&t_stop_cs"
 .endc

@@ -368,6 +368,20 @@ Leakage bench on the extracted core.
    emirror_c), where the schematic converged. The high range gives a total
    of -0.171 % over every held node at tt, most of it the -573 pA into vctl.
 
+The step bench was never run whole before.
+   The first whole run (step at tt, high range, 51 CPU minutes, outside CI)
+   showed three faults of the bench. The deck lost the calibrated amplitude,
+   a vector of the calibration run's plot, when it echoed it after the
+   stepped run, so the run ended in an ngspice error after its waveform was
+   written; it is now kept as text. The 0.45 V base of the 10 MOhm
+   injection into ictl drives current into the ring's control node from the
+   start, so the loop began at 3007 kHz and had only come to 1900 kHz (the
+   lock is at 1980 kHz) when the step came at 32 us. The calibration,
+   linear from a 0.1 V step, gave a step that moved the copy by 5.46 %,
+   outside the 5.0 ± 0.25 % that the post script accepts. The base must sit
+   at ictl's own voltage at lock and the step must come after lock; the
+   settle and excursion rows stay open until then.
+
 The integrator's bench stops in the kit flip-flop.
    The soc_start bench feeds the IP from a 10 ohm regulator output, ties
    enable and low_range through kit tie cells and buffers, and loads clk with
