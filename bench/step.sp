@@ -5,9 +5,12 @@ Funtick loop step response, calibrated on a free-running VCO copy
 .include "$ROOT/bench/near_lock.inc"
 .include "$ROOT/bench/accuracy.inc"
 .include "$ROOT/bench/lock_point.inc"
-.param v_ictl=0.45
+* injection base at ictl's own voltage at lock (lock runs at each corner), so that no current
+* flows into the ring's control node before the step
+.param v_ictl={low_range > 0.5 ? (vdd < 1.14 ? 0.226 : (vdd > 1.26 ? 0.039 : 0.125))
++ : (vdd < 1.14 ? 0.278 : (vdd > 1.26 ? 0.118 : 0.191))}
 .param cycle={1/(1.5meg/(1+7*low_range))}
-.param t_step={48*cycle} t_stop={t_step+95*cycle}
+.param t_step={64*cycle} t_stop={t_step+95*cycle}
 .csparam cycle_cs={cycle} t_step_cs={t_step} t_stop_cs={t_stop} vdd_cs={vdd} low_cs={low_range}
 
 vsupply vdd 0 dc {vdd}
@@ -31,7 +34,7 @@ vhold hold_control 0 pwl(0 2 {t_step-cycle} 2 {t_step-cycle+1n} 0)
 vunit step_unit 0 pwl(0 0 {t_step} 0 {t_step+10n} 1)
 vbase inject_base 0 dc {v_ictl}
 estep_loop inject_loop inject_base step_unit 0 0
-estep_copy inject_copy inject_base step_unit 0 0.1
+estep_copy inject_copy inject_base step_unit 0 0.025
 rinject_loop inject_loop xdut.xvco.ictl 10meg
 rinject_copy inject_copy xcopy.ictl 10meg
 
@@ -41,7 +44,8 @@ save v(clk) v(clk_copy)
 let half = vdd_cs/2
 let largest = edge_step + low_cs*(edge_step_low - edge_step)
 
-* calibration run: 0.1 V (10 nA) on the copy alone
+* calibration run: 25 mV (2.5 nA) on the copy alone, near the size of the step, because a
+* 0.1 V calibration scaled down moved the copy by 5.46 %
 let t_cal = t_step_cs + 16*cycle_cs
 tran 2n $&t_cal 0 $&largest
 let before = t_step_cs - 12*cycle_cs
@@ -51,8 +55,8 @@ meas tran b1 when v(clk_copy)=$&half rise=11 td=$&before
 meas tran a0 when v(clk_copy)=$&half rise=1 td=$&after
 meas tran a1 when v(clk_copy)=$&half rise=11 td=$&after
 let moved = (b1 - b0)/(a1 - a0) - 1
-let amplitude = 0.1*0.05/moved
-echo "calibration moved $&moved for 0.1 V, step of $&amplitude V"
+let amplitude = 0.025*0.05/moved
+echo "calibration moved $&moved for 25 mV, step of $&amplitude V"
 * kept as text, because the stepped run's plot no longer holds the vector
 set step_volts = "$&amplitude"
 
