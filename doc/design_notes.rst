@@ -358,9 +358,10 @@ Duty dependence of the extracted core in the low range.
    between share duties of 0.4 and 0.6 in the low range at tt (review_duty,
    both 25 and 100 settling cycles), against +0.030 % on the schematic. The
    charge delivered in a cycle does not depend on the duty, so the shift
-   comes from a wiring capacitance of the drawn core that holds charge from
-   one phase to the next. It has not been traced to a net yet, and the row
-   is listed.
+   comes from the drawn core's wiring. The extracted netlist couples share_b
+   to vc by 59 fF (share_a by 0.36 fF) and vcmid and vctl to vr by 31 and
+   15 fF. Which of them moves the held difference has not been shown, and
+   the row is listed.
 
 Leakage bench on the extracted core.
    The leakage bench's operating point fails to converge in the low range
