@@ -1,9 +1,6 @@
 OTA offset and branch-mirror ratio, one mismatch sample
 .include "$ROOT/cells/core/mirror.spice"
 .param v_r=0.3
-* the offset as the input that nulls the output current, in one operating point: the bench
-* feedback drives inp until i(vout) is a few fA, where a sweep took 600 iterations a point
-.param null_gain=-1e10
 .option method=gear reltol=1e-6 abstol=1e-15
 .csparam v_r_cs={v_r}
 
@@ -17,15 +14,40 @@ vvc vc 0 dc {v_r}
 
 .control
 set num_threads=1
+
+* the offset is the input that nulls the output current, found by secant steps between
+* operating points, because a 201-point sweep took 600 iterations a point
 op
 let ratio = i(vvc)/i(vvr)
-let offset = v(inp) - v(inn)
-let residual = abs(i(vout))
+set ratio_text = "$&ratio"
+let current = i(vout)
+set x_old = 0
+set i_old = "$&current"
+alter vdifference dc = 1m
+op
+let current = i(vout)
+set x_new = 1e-3
+set i_new = "$&current"
+repeat 5
+  let change = ($i_new) - ($i_old)
+  if abs(change) > 1e-16
+    let x_next = ($x_new) - ($i_new)*(($x_new) - ($x_old))/change
+    set x_old = "$x_new"
+    set i_old = "$i_new"
+    set x_new = "$&x_next"
+    alter vdifference dc = $x_new
+    op
+    let current = i(vout)
+    set i_new = "$&current"
+  end
+end
+let residual = abs($i_new)
 if residual > 1e-12
-  echo "the null loop left $&residual A in vout"
+  echo "the secant steps left $&residual A in vout"
   quit 1
 end
-let error = 100*(ratio - 1 - offset/v_r_cs)
+let offset = $x_new
+let error = 100*($ratio_text - 1 - offset/v_r_cs)
 let offset_mv = 1000*offset
 echo "offset_mv = $&offset_mv"
 echo "error_pct = $&error"

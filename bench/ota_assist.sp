@@ -2,7 +2,6 @@ OTA output current over the held difference, with the start-up assist
 .param v_r=0.3
 .option method=gear abstol=1e-14
 
-.param null_gain=0
 .include "$ROOT/bench/ota_harness.inc"
 
 .control

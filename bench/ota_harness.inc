@@ -4,9 +4,7 @@
 vsupply vdd 0 dc {vdd}
 venable enable 0 dc {vdd}
 vcommon common 0 dc {v_r}
-vdifference inp drive dc 0
-* a bench feedback source from the output current, which only the mismatch bench turns on
-hnull drive common vout {null_gain}
+vdifference inp common dc 0
 rinn common inn 1
 vout out 0 dc 0.6
 vnegative negative 0 dc -100

@@ -3,7 +3,6 @@ OTA operating point, transconductance and gain with the inputs at the lowest V_R
 .option method=gear reltol=1e-6 abstol=1e-15
 .csparam iota_cs={iota_bias}
 
-.param null_gain=0
 .include "$ROOT/bench/ota_harness.inc"
 
 .control

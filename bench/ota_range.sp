@@ -3,7 +3,6 @@ OTA output range and balance current at out
 .option method=gear abstol=1e-14
 .csparam vdd_cs={vdd}
 
-.param null_gain=0
 .include "$ROOT/bench/ota_harness.inc"
 
 * the range is where 10 mV of input still gives half the current it gives mid-window

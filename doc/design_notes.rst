@@ -348,10 +348,25 @@ Acquisition at fast_hot from a tt starting point.
 Mismatch samples spent a minute each in a DC sweep.
    The offset was found by sweeping the input difference over 201 points at
    reltol 1e-6, which took 126,288 Newton iterations (58 s) a sample, and
-   the crossing it gave moved by 0.03 mV with the sweep's step. The mismatch
-   bench now closes a bench feedback loop from the OTA's output current to
-   its input and reads the offset from one operating point (1.3 s a sample,
-   0.0016 mV from the 201-point sweep on the same sample).
+   the crossing it gave moved by 0.03 mV with the sweep's step. A bench
+   feedback source from the output current to the input found it in one
+   operating point, but that operating point failed in 3 of 200 samples
+   (clean-clone CI run). The bench now takes secant steps between operating
+   points of the open OTA, at most seven, which gave every one of those
+   samples in 3 to 8 s and agreed with the feedback loop within 0.6 uV.
+
+Two operating points of the OTA at slow_cold in the low range.
+   ota_op at slow_cold in the low range converges only through ngspice's
+   transient fallback, and the state it finds depends on the netlist's form.
+   With the harness as it is, the loads sit at 0.141 V, the turn-round
+   diode at 1.017 V carries almost nothing, the supply current is 18.8 nA
+   and the gain 75.7 dB. With a zero-volt controlled source added in the
+   input path the loads sit at 0.293 V, the turn-round branch conducts, the
+   supply current is 44.5 nA (one eighth of the high range's, as designed)
+   and the gain is 45.2 dB, under the row's 50 dB. The crossings run found
+   the second state at ss, -40 C and 1.08 V too. Which state the OTA takes
+   in the loop has not been shown, so the figure that CI prints for this
+   corner is not trusted and the case is listed.
 
 Duty dependence of the extracted core in the low range.
    On the extracted core the held difference moves by -0.064 % of V_R
