@@ -22,10 +22,10 @@ signoff: layout
 	cat build/funtick_core.log; \
 	test $$whole -eq 0 && test $$drawn -eq 0
 
-# the whole-circuit runs that CI cuts at half a minute, run whole; about ten
+# the whole-circuit runs that CI cuts at 12 s, run whole; about ten
 # single-core hours, outside CI; its figures go into the README with the run named
 long: layout
-	sed 's/^minutes = 0.5$$/minutes = 90/' $(CONFIG) > build/long.toml
+	sed 's/^minutes = 0.2$$/minutes = 90/' $(CONFIG) > build/long.toml
 	signoff run build/long.toml
 
 # generated inputs, committed with their generators

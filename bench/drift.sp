@@ -4,19 +4,20 @@ Funtick drift at one supply and temperature against 1.2 V and 27 C
 .include "$ROOT/bench/harness.inc"
 .include "$ROOT/bench/near_lock.inc"
 .include "$ROOT/bench/accuracy.inc"
-.param v_lock=0.3 vctl_lock=0.56
+.include "$ROOT/bench/lock_point.inc"
 .csparam range_cs={low_range}
 
 vsupply vdd 0 dc {vdd}
 renable vdd enable 1k
 
-* 90 and 56 cycles at the slowest corner frequencies; the reference point
+* 90 and 47 cycles at the slowest corner frequencies, from the near-lock state of the
+* corner with the point's supply; the reference point
 * uses the same models with only supply and temperature changed
 .control
 set num_threads=1
 save v(clk)
 if range_cs > 0.5
-  tran 16n 300u 0 $&edge_step_low
+  tran 16n 250u 0 $&edge_step_low
 else
   tran 2n 60u 0 $&edge_step
 end
@@ -27,7 +28,7 @@ alter vsupply dc=1.2
 alter vload dc=1.2
 if range_cs > 0.5
   alter vrange dc=1.2
-  tran 16n 300u 0 $&edge_step_low
+  tran 16n 250u 0 $&edge_step_low
 else
   tran 2n 60u 0 $&edge_step
 end
