@@ -110,8 +110,13 @@ Loop ringing after lock.
    parallel, which halves the loop gain V_R·K_v·g_m/(s·C_OUT) and keeps
    R_Z·C_OUT equal to R_REF·C_IN+, so the zero stays on the vc pole. A test
    copy of the whole circuit with this loop filter (lock deck, 40 us,
-   trapezoidal integration, not kept) undershot by 18 % at tt. The lock
-   bench has not been rerun on the new core.
+   trapezoidal integration, not kept) undershot by 18 % at tt. On the
+   extracted core the lock runs of the clean-clone CI run undershoot by
+   about 20 % and settle within 0.1 % in about 50 cycles at every corner.
+   The start-up paid for it: the assist now slews 40 pF, the VCO waits at
+   its floor for about 50 us and then overshoots to 5.7 MHz, and the start-up
+   run at tt never came within 1 % (attempt 8 for startup_time). The assist
+   current, or a start level for C_OUT, has to grow with C_OUT.
 
 VCO and phase generator
 -----------------------

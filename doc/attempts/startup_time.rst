@@ -61,3 +61,16 @@ design, not on the simulator.
      - ramp case finished (150 us, 1246 s of CPU): 114.1 us to within 1 % of
        1985.02 kHz, peak 5124 kHz; the same as attempt 6 within 0.1 us, so
        the overshoot is the loop's and its fix is in the OTA assist
+   * - 8
+     - the core as extracted, C_OUT at 40 pF and R_Z halved for the loop's
+       damping, the assist into C_OUT, trapezoidal integration at 2 ns
+       (``signoff sim build/long.toml startup --corner tt``, ``make long``'s
+       configuration)
+     - both cases ran to the end and neither came within 1 % of the final
+       frequency: 150 us charged for the ramp case and 140 us for the enable
+       case, peak 5696 kHz. The VCO sits at its 488 kHz floor for about
+       50 us while the assist (about 0.3 uA) charges 40 pF, then overshoots
+       to 5.6 MHz and swings between 1.25 and 2.8 MHz until the end, so the
+       doubled C_OUT halved the assist's slew and the overshoot is slewed
+       back as slowly. The assist current, or a start level for C_OUT, has
+       to grow with C_OUT.

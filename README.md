@@ -44,37 +44,46 @@ capacitance, and the other blocks as schematics.
 
 ## Results
 
-The figures below are from the schematic (the whole-circuit benches do not
-run the extracted core yet) and come from the sign-off run of the clean-clone
-`bash .ci/run` of 2026-12-23 at 19:38 (`signoff run signoff/funtick.toml`).
-That run ended in SIGNOFF FAIL on one item, frequency_corners at fast_hot,
-which is now listed in `signoff/pending`. No whole run was made after that
-change. "Cut" marks a row whose runs were stopped at their time limit
-(`minutes` in `signoff/funtick.toml`), because at the whole-circuit accuracy
-they need more CPU time than CI can give. Every row not met is listed in
-`signoff/pending` with its reason.
+The extracted columns come from the sign-off run of the clean-clone
+`bash .ci/run` of 2026-12-24 at 00:17 (commit 9cd8225, `signoff run
+signoff/funtick.toml`), in which every whole-circuit bench ran the core as
+extracted from its drawing, with C_OUT at 40 pF and R_Z halved. The
+schematic column comes from the clean-clone run of 2026-12-23 at 19:38, on the
+schematic core with C_OUT at 20 pF and lock runs of 100 us and 560 us. "Cut"
+marks a row whose CI runs are stopped at their time limit (`minutes` in
+`signoff/funtick.toml`), because they need more CPU time than CI can give;
+`make long` runs them whole. Every row not met is listed in `signoff/pending`
+with its reason.
 
-| Figure | Specification | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| High-range frequency (kHz) | 1940 to 2060 at tt, 1500 to 2700 | 1995.08 | 1627.83 | not locked at 100 us (2486 then 2478) |
-| Low-range frequency (kHz) | | 249.475 | 203.645 | not measured |
-| Range ratio | 7.96 to 8.04 | 7.9971 | 7.9934 | not measured |
-| Power, high range (uW) | at most 20 at tt | 9.41 | 5.41 | |
-| Period scatter after lock, high and low range (%) | at most 0.02 (design review) | 0.0010, 0.0003 | 0.0032, 0.0009 | |
-| Mismatch error, 3σ (%) | ±1.5 | met in both ranges (100 samples each) | | |
-| OTA offset σ (mV, stretch) | at most 1 | 0.63 high range, 0.88 low range | | |
-| Drift, both ranges | ±1.5 % | cut | cut | cut |
-| Start-up, high range, and integrator's start-up | at most 100 us | cut | cut | cut |
-| Start-up, low range | at most 800 us | cut (429.75 us in `signoff sim ... startup_low --corner tt`) | cut | cut |
-| Step, both ranges | at most 60 cycles, at most 30 % | cut | cut | cut |
+| Figure | Specification | Schematic, tt | Extracted, tt | Extracted, slow_cold | Extracted, fast_hot |
+|---|---|---|---|---|---|
+| High-range frequency (kHz) | 1940 to 2060 at tt, 1500 to 2700 | 1995.08 | 1979.54 | 1616.03 | 2460.76 |
+| Low-range frequency (kHz) | | 249.475 | 247.738 | 202.356 | 307.906 |
+| Range ratio | 7.96 to 8.04 | 7.9971 | 7.9905 | 7.9861 | 7.9919 |
+| Power, high range (uW) | at most 20 at tt | 9.41 | 9.95 | 5.76 | 15.19 |
+| Period scatter after lock, high and low range (%) | at most 0.02 (design review) | 0.0010, 0.0003 | 0.0015, 0.0008 | 0.0082, 0.0002 | 0.0046, 0.0004 |
+| Mismatch error, 3σ (%) | ±1.5 | met in both ranges (100 samples each) | MISMATCH_TT | | |
+| OTA offset σ (mV, stretch) | at most 1 | 0.63 high range, 0.88 low range | OFFSET_TT | | |
+| Drift, both ranges | ±1.5 % | cut | DRIFT_TT | cut | cut |
+| Start-up, high range, and integrator's start-up | at most 100 us | cut | STARTUP_TT | cut | cut |
+| Start-up, low range | at most 800 us | 429.75 us (outside CI) | cut | cut | cut |
+| Step, both ranges | at most 60 cycles, at most 30 % | cut | STEP_TT | cut | cut |
 
-Block rows met at every corner in that run: bias_startup, duty_independence,
-share_time_constant, lag_match, rref_residual, ota_input_headroom, ota_gain,
-the vctl window rows, assist_current, the phase rows and mirror_ratio. The VCO
-rows and leakage_vc are met where measured; the VCO's low-range tuning run at
-fast_hot stops in ngspice, and the leakage bench's operating point fails at
-slow_cold. The planted mirror fault (a finger dropped from one mirror unit)
-fails mirror_ratio.
+The mismatch rows run on the OTA and branch-mirror schematics (the drawn core
+is not simulated with mismatch). The extracted core locks 0.8 % lower than
+the schematic at tt, because the switch nodes' wiring adds to C_SW.
+
+Block rows met at every corner in the extracted run: bias_startup,
+share_time_constant, lag_match, rref_residual, ota_input_headroom, ota_gain
+(with a doubt at slow_cold in the low range, where the OTA has two DC states,
+see `signoff/pending`), the vctl window rows, assist_current, the phase rows
+and mirror_ratio. duty_independence misses on the extracted core in the low
+range. The VCO rows are met where measured; the VCO's low-range tuning run at
+fast_hot stops in ngspice. leakage_vc is met at tt (high range) and fast_hot,
+and its operating point fails at slow_cold and in the low range at tt. The
+planted mirror fault (a finger dropped from one mirror unit) fails
+mirror_ratio. `doc/crossings.rst` has every block bench at the crossings of
+the specification's ranges.
 
 ### Drawn core
 
