@@ -103,24 +103,20 @@ two copies of R_REF in parallel, and between two dummies each R_REF segment
 sits between the same segments of the two copies. C_OUT is two rows of ten
 units. The C and R hold paths are mirror images. The null is the phase
 frequency at which hold2_c equals hold2_r, with the loop open and the phases
-driven by transistor inverters (bench `core_null`). The tt column is from
-`signoff sim signoff/funtick_core.toml core_null --corner tt` on the present
-core. The slow_cold and fast_hot columns are from a `signoff run
-signoff/funtick_core.toml -j 2` of 2026-12-23 on the core with one R_Z and ten
-C_OUT units, which ended in SIGNOFF PASS, as did the clean-clone CI run of
-that day. They have not been rerun on the present core.
+driven by transistor inverters (bench `core_null`). The figures are from the
+clean-clone CI run of 2026-12-24 at 00:17 (`signoff run
+signoff/funtick_core.toml -j 2`), which ended in SIGNOFF PASS.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| High-range null (kHz) | 1983.3 | 1619.60 | 2461.73 |
-| Low-range null (kHz) | 248.09 | 202.602 | 308.197 |
-| Null ratio (7.96 to 8.04) | 7.9942 | 7.9940 | 7.9875 |
+| High-range null (kHz) | 1983.30 | 1619.82 | 2464.95 |
+| Low-range null (kHz) | 248.091 | 202.566 | 308.402 |
+| Null ratio (7.96 to 8.04) | 7.9942 | 7.9965 | 7.9927 |
 | Plate capacitance spread (fF, at most 2) | 0.045 | 0.045 | 0.045 |
 
 DRC has no violation in the kit's KLayout deck, LVS matches 172 devices and
 13 ports, the extracted wiring is 3669 fF and the area is 0.283 mm²
-(`signoff run signoff/funtick_core.toml --only drawn -j 2` on the present
-core). The core_null operating point converges only by ngspice's transient
+(the same run). The core_null operating point converges only by ngspice's transient
 fallback. Mismatch is not simulated on the drawn core.
 
 ## Use
