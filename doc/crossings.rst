@@ -96,11 +96,11 @@ process ranges that the nominal corners leave out. This file is written by
    * - ss_cold_low
      - ota_op
      - high
-     - vsd_input_mv=237.08, idd_ua=0.35426, gm_us=1.9937, gain_db=75.492
+     - vsd_input_mv=237.08, idd_ua=0.35426, gm_us=1.9933, gain_db=75.491
    * - ss_cold_low
      - ota_op
      - low
-     - vsd_input_mv=289.85, idd_ua=0.044495, gm_us=0.10117, gain_db=45.195
+     - vsd_input_mv=441.94, idd_ua=0.018752, gm_us=0.10149, gain_db=75.731
    * - ss_cold_low
      - ota_range
      - high
@@ -108,15 +108,15 @@ process ranges that the nominal corners leave out. This file is written by
    * - ss_cold_low
      - ota_range
      - low
-     - balance_na=-0.10696, out_max_v=1.0418, out_min_v=0.047737, headroom_mv=311.77, footroom_mv=352.26
+     - balance_na=-0.10695, out_max_v=1.0418, out_min_v=0.047749, headroom_mv=311.77, footroom_mv=352.25
    * - ss_cold_low
      - ota_assist
      - high
-     - raise_ua=0.39837, lower_ua=0.25865, at_10mv_na=18.442
+     - raise_ua=0.39843, lower_ua=0.25865, at_10mv_na=18.442
    * - ss_cold_low
      - ota_assist
      - low
-     - raise_ua=0.070768, lower_ua=0.044199, at_10mv_na=2.4178
+     - raise_ua=0.070778, lower_ua=0.044199, at_10mv_na=2.4178
    * - ss_cold_low
      - phases_timing
      - high
@@ -152,11 +152,11 @@ process ranges that the nominal corners leave out. This file is written by
    * - ss_cold_high
      - ota_op
      - high
-     - vsd_input_mv=267.15, idd_ua=0.35761, gm_us=2.2042, gain_db=65.034
+     - vsd_input_mv=267.15, idd_ua=0.35761, gm_us=2.2107, gain_db=76.501
    * - ss_cold_high
      - ota_op
      - low
-     - vsd_input_mv=320.1, idd_ua=0.044852, gm_us=0.26145, gain_db=73.329
+     - vsd_input_mv=320.1, idd_ua=0.044852, gm_us=0.26145, gain_db=73.331
    * - ss_cold_high
      - ota_range
      - high
@@ -164,7 +164,7 @@ process ranges that the nominal corners leave out. This file is written by
    * - ss_cold_high
      - ota_range
      - low
-     - balance_na=-0.097942, out_max_v=1.2819, out_min_v=0.047694, headroom_mv=311.91, footroom_mv=352.31
+     - balance_na=-0.097946, out_max_v=1.2819, out_min_v=0.047694, headroom_mv=311.91, footroom_mv=352.31
    * - ss_cold_high
      - ota_assist
      - high
@@ -172,7 +172,7 @@ process ranges that the nominal corners leave out. This file is written by
    * - ss_cold_high
      - ota_assist
      - low
-     - raise_ua=0.073548, lower_ua=0.045615, at_10mv_na=2.463
+     - raise_ua=0.07359, lower_ua=0.045615, at_10mv_na=2.463
    * - ss_cold_high
      - phases_timing
      - high
@@ -208,27 +208,27 @@ process ranges that the nominal corners leave out. This file is written by
    * - ff_hot_low
      - ota_op
      - high
-     - vsd_input_mv=177.12, idd_ua=0.36036, gm_us=1.31, gain_db=63.01
+     - vsd_input_mv=177.12, idd_ua=0.36036, gm_us=1.3031, gain_db=62.963
    * - ff_hot_low
      - ota_op
      - low
-     - vsd_input_mv=245.85, idd_ua=0.052379, gm_us=0.1942, gain_db=56.527
+     - vsd_input_mv=245.85, idd_ua=0.052379, gm_us=0.1942, gain_db=56.526
    * - ff_hot_low
      - ota_range
      - high
-     - balance_na=-0.46047, out_max_v=1.0009, out_min_v=0.12898, headroom_mv=270.88, footroom_mv=271.02
+     - balance_na=-0.46047, out_max_v=1.0009, out_min_v=0.12897, headroom_mv=270.88, footroom_mv=271.02
    * - ff_hot_low
      - ota_range
      - low
-     - balance_na=-0.072948, out_max_v=1.0073, out_min_v=0.090283, headroom_mv=277.29, footroom_mv=309.72
+     - balance_na=-0.072943, out_max_v=1.0073, out_min_v=0.090284, headroom_mv=277.29, footroom_mv=309.72
    * - ff_hot_low
      - ota_assist
      - high
-     - raise_ua=0.21966, lower_ua=0.16874, at_10mv_na=12.475
+     - raise_ua=0.21973, lower_ua=0.16874, at_10mv_na=12.475
    * - ff_hot_low
      - ota_assist
      - low
-     - raise_ua=0.031732, lower_ua=0.025169, at_10mv_na=1.8557
+     - raise_ua=0.031743, lower_ua=0.025169, at_10mv_na=1.8557
    * - ff_hot_low
      - phases_timing
      - high
@@ -264,11 +264,11 @@ process ranges that the nominal corners leave out. This file is written by
    * - ff_mos_wcs_passives
      - ota_op
      - high
-     - vsd_input_mv=218.62, idd_ua=0.35816, gm_us=1.5375, gain_db=64.341
+     - vsd_input_mv=218.59, idd_ua=0.35819, gm_us=1.538, gain_db=64.344
    * - ff_mos_wcs_passives
      - ota_op
      - low
-     - vsd_input_mv=279.69, idd_ua=0.045052, gm_us=0.19927, gain_db=62.097
+     - vsd_input_mv=279.69, idd_ua=0.045052, gm_us=0.19871, gain_db=62.072
    * - ff_mos_wcs_passives
      - ota_range
      - high
@@ -276,15 +276,15 @@ process ranges that the nominal corners leave out. This file is written by
    * - ff_mos_wcs_passives
      - ota_range
      - low
-     - balance_na=-0.08288, out_max_v=1.1442, out_min_v=0.067876, headroom_mv=294.18, footroom_mv=332.12
+     - balance_na=-0.082886, out_max_v=1.1442, out_min_v=0.067877, headroom_mv=294.18, footroom_mv=332.12
    * - ff_mos_wcs_passives
      - ota_assist
      - high
-     - raise_ua=0.22289, lower_ua=0.1706, at_10mv_na=14.584
+     - raise_ua=0.22282, lower_ua=0.1706, at_10mv_na=14.584
    * - ff_mos_wcs_passives
      - ota_assist
      - low
-     - raise_ua=0.025111, lower_ua=0.020369, at_10mv_na=1.8751
+     - raise_ua=0.025113, lower_ua=0.020369, at_10mv_na=1.8751
    * - ff_mos_wcs_passives
      - phases_timing
      - high
@@ -320,23 +320,23 @@ process ranges that the nominal corners leave out. This file is written by
    * - ss_mos_bcs_passives
      - ota_op
      - high
-     - vsd_input_mv=227.94, idd_ua=0.35764, gm_us=1.5836, gain_db=73.55
+     - vsd_input_mv=227.94, idd_ua=0.35764, gm_us=1.5984, gain_db=73.631
    * - ss_mos_bcs_passives
      - ota_op
      - low
-     - vsd_input_mv=291.68, idd_ua=0.044993, gm_us=0.20427, gain_db=72.063
+     - vsd_input_mv=291.68, idd_ua=0.044993, gm_us=0.20388, gain_db=72.049
    * - ss_mos_bcs_passives
      - ota_range
      - high
-     - balance_na=-0.68881, out_max_v=1.1361, out_min_v=0.10481, headroom_mv=286.08, footroom_mv=295.19
+     - balance_na=-0.68882, out_max_v=1.1361, out_min_v=0.10481, headroom_mv=286.08, footroom_mv=295.19
    * - ss_mos_bcs_passives
      - ota_range
      - low
-     - balance_na=-0.071707, out_max_v=1.1463, out_min_v=0.065629, headroom_mv=296.34, footroom_mv=334.37
+     - balance_na=-0.071709, out_max_v=1.1463, out_min_v=0.065629, headroom_mv=296.34, footroom_mv=334.37
    * - ss_mos_bcs_passives
      - ota_assist
      - high
-     - raise_ua=0.39274, lower_ua=0.25476, at_10mv_na=14.942
+     - raise_ua=0.39265, lower_ua=0.25476, at_10mv_na=14.957
    * - ss_mos_bcs_passives
      - ota_assist
      - low
