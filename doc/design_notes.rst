@@ -403,6 +403,15 @@ The step bench was never run whole before.
    at ictl's own voltage at lock and the step must come after lock; the
    settle and excursion rows stay open until then.
 
+Drift runs do not lock from the corner's near-lock state.
+   The drift bench starts each point from the near-lock state of the corner
+   whose supply it shares (``bench/lock_point.inc``), but at -40 C and 85 C
+   the VCO's frequency at that control voltage is far from lock. None of the
+   eight points at tt had locked within the lock bench's lengths (60 us high
+   range, 250 us low range, ``signoff sim build/long.toml drift --corner
+   tt``, outside CI): the last two windows still differed by 0.3 to 2.7 %.
+   Each point needs its own near-lock state, or about twice the cycles.
+
 The integrator's bench stops in the kit flip-flop.
    The soc_start bench feeds the IP from a 10 ohm regulator output, ties
    enable and low_range through kit tie cells and buffers, and loads clk with
