@@ -400,8 +400,12 @@ The step bench was never run whole before.
    lock is at 1980 kHz) when the step came at 32 us. The calibration,
    linear from a 0.1 V step, gave a step that moved the copy by 5.46 %,
    outside the 5.0 ± 0.25 % that the post script accepts. The base must sit
-   at ictl's own voltage at lock and the step must come after lock; the
-   settle and excursion rows stay open until then.
+   at ictl's own voltage at lock and the step must come after lock. With
+   the base at the lock voltage of each corner, the step after 64 cycles
+   and a 25 mV calibration, the run at tt in the high range gave a step of
+   5.07 %, 50 cycles to return within 0.2 % and an opposite excursion of
+   17.8 % (``signoff sim build/long.toml step --corner tt --at
+   low_range=0``, 56 CPU minutes, outside CI).
 
 Drift runs do not lock from the corner's near-lock state.
    The drift bench starts each point from the near-lock state of the corner
