@@ -28,7 +28,9 @@ op
 let current = i(vout)
 set x_new = 1e-3
 set i_new = "$&current"
-repeat 5
+let slope = (($i_new) - ($i_old))/1e-3
+set slope_text = "$&slope"
+repeat 8
   let change = ($i_new) - ($i_old)
   if abs(change) > 1e-16
     let x_next = ($x_new) - ($i_new)*(($x_new) - ($x_old))/change
@@ -41,10 +43,16 @@ repeat 5
     set i_new = "$&current"
   end
 end
-let residual = abs($i_new)
-if residual > 1e-12
-  echo "the secant steps left $&residual A in vout"
-  quit 1
+* operating points that fall back to a transient op scatter by a few pA, so the search is judged
+* by the input error that its last output current stands for, at most 20 uV (0.007 % of V_R);
+* where the fallbacks land in different states the sweep decides
+let residual = abs(($i_new)/($slope_text))
+if residual > 20e-6
+  echo "the secant steps left an input error of $&residual V, so the input is swept"
+  alter vdifference dc = 0
+  dc vdifference -20m 20m 0.2m
+  meas dc crossing when i(vout)=0
+  set x_new = "$&crossing"
 end
 let offset = $x_new
 let error = 100*($ratio_text - 1 - offset/v_r_cs)

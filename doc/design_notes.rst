@@ -357,8 +357,14 @@ Mismatch samples spent a minute each in a DC sweep.
    feedback source from the output current to the input found it in one
    operating point, but that operating point failed in 3 of 200 samples
    (clean-clone CI run). The bench now takes secant steps between operating
-   points of the open OTA, at most seven, which gave every one of those
-   samples in 3 to 8 s and agreed with the feedback loop within 0.6 uV.
+   points of the open OTA, which gave those samples in 3 to 8 s and agreed
+   with the feedback loop within 0.6 uV. In 29 of 200 samples of the next
+   clean-clone run an operating point fell back to a transient op, whose
+   result scatters by a few pA, and the steps stopped short of 1 pA. The
+   steps are now judged by the input error that the last current stands
+   for (at most 20 uV), and a sample whose fallbacks land in different
+   states (3 of those 29) is swept as before, which agreed with the
+   feedback loop within 25 uV.
 
 Two operating points of the OTA at slow_cold in the low range.
    ota_op at slow_cold in the low range converges only through ngspice's
