@@ -411,7 +411,8 @@ The step bench was never run whole before.
    and a 25 mV calibration, the run at tt in the high range gave a step of
    5.07 %, 50 cycles to return within 0.2 % and an opposite excursion of
    17.8 % (``signoff sim build/long.toml step --corner tt --at
-   low_range=0``, 56 CPU minutes, outside CI).
+   low_range=0``, 56 CPU minutes, outside CI), and in the low range a step
+   of 5.01 %, 30 cycles and no opposite excursion.
 
 Drift runs do not lock from the corner's near-lock state.
    The drift bench starts each point from the near-lock state of the corner
