@@ -259,8 +259,9 @@ Review of the first cut
      - high
      - Shorter whole-circuit runs counted in cycles, the low range judged on
        fewer locked cycles.
-     - The CPU table in the README. The mismatch offset now comes from one
-       operating point a sample, the trapezoidal rule takes 30 % fewer
+     - The CPU table in the README (21 minutes 45 s on six cores, 125
+       single-core minutes). The mismatch offset now comes from a few
+       operating points a sample, the trapezoidal rule takes 30 % fewer
        iterations, and the lock runs start from each corner's own near-lock
        state; drift, start-up and step runs are cut in CI and run whole by
        ``make long``.

@@ -45,8 +45,8 @@ capacitance, and the other blocks as schematics.
 ## Results
 
 The extracted columns come from the sign-off run of the clean-clone
-`bash .ci/run` of 2026-12-24 at 00:17 (commit 9cd8225, `signoff run
-signoff/funtick.toml`), in which every whole-circuit bench ran the core as
+`bash .ci/run` of 2026-12-24 at 01:52 (commit c43031f, `signoff run
+signoff/funtick.toml`, SIGNOFF OPEN), in which every whole-circuit bench ran the core as
 extracted from its drawing, with C_OUT at 40 pF and R_Z halved. The
 schematic column comes from the clean-clone run of 2026-12-23 at 19:38, on the
 schematic core with C_OUT at 20 pF and lock runs of 100 us and 560 us. "Cut"
@@ -62,12 +62,16 @@ with its reason.
 | Range ratio | 7.96 to 8.04 | 7.9971 | 7.9905 | 7.9861 | 7.9919 |
 | Power, high range (uW) | at most 20 at tt | 9.41 | 9.95 | 5.76 | 15.19 |
 | Period scatter after lock, high and low range (%) | at most 0.02 (design review) | 0.0010, 0.0003 | 0.0015, 0.0008 | 0.0082, 0.0002 | 0.0046, 0.0004 |
-| Mismatch error, 3σ (%) | ±1.5 | met in both ranges (100 samples each) | MISMATCH_TT | | |
-| OTA offset σ (mV, stretch) | at most 1 | 0.63 high range, 0.88 low range | OFFSET_TT | | |
-| Drift, both ranges | ±1.5 % | cut | DRIFT_TT | cut | cut |
-| Start-up, high range, and integrator's start-up | at most 100 us | cut | STARTUP_TT | cut | cut |
+| Mismatch error, 3σ (%) | ±1.5 | met in both ranges (100 samples each) | -1.185 to +0.926 over both ranges (100 samples each) | | |
+| OTA offset σ (mV, stretch) | at most 1 | 0.63 high range, 0.88 low range | 0.631 high range, 0.878 low range | | |
+| Drift, both ranges | ±1.5 % | cut | cut; whole runs outside CI had not locked in 60 us and 250 us | cut | cut |
+| Start-up, high range, and integrator's start-up | at most 100 us | cut | cut; outside CI missed, not within 1 % after 150 us (ramp) and 140 us (enable), peak 5696 kHz | cut | cut |
 | Start-up, low range | at most 800 us | 429.75 us (outside CI) | cut | cut | cut |
-| Step, both ranges | at most 60 cycles, at most 30 % | cut | STEP_TT | cut | cut |
+| Step, both ranges | at most 60 cycles, at most 30 % | cut | cut; outside CI 50 cycles and 17.8 % (high range), 30 cycles and 0.003 % (low range) | cut | cut |
+
+Figures marked "outside CI" come from whole runs of the same benches with
+`signoff sim build/long.toml BENCH --corner tt`, the configuration that `make
+long` writes, on the present core and the benches as committed.
 
 The mismatch rows run on the OTA and branch-mirror schematics (the drawn core
 is not simulated with mismatch). The extracted core locks 0.8 % lower than
@@ -104,7 +108,7 @@ sits between the same segments of the two copies. C_OUT is two rows of ten
 units. The C and R hold paths are mirror images. The null is the phase
 frequency at which hold2_c equals hold2_r, with the loop open and the phases
 driven by transistor inverters (bench `core_null`). The figures are from the
-clean-clone CI run of 2026-12-24 at 00:17 (`signoff run
+clean-clone CI run of 2026-12-24 at 01:52 (`signoff run
 signoff/funtick_core.toml -j 2`), which ended in SIGNOFF PASS.
 
 | Figure | tt | slow_cold | fast_hot |
@@ -181,35 +185,36 @@ away (2 % for the bias current) is charged its whole length.
 The table below is `python3 tools/run_times.py` on the clean-clone run named
 above. Each run is one single-threaded ngspice process. The tool takes a run's
 span from its deck to its last written file, so runs cut at their time limit
-show only their start: each drift run really used 2 minutes and each start-up,
-step and soc_start run 5 minutes. The mismatch samples ran beside the long
-lock runs and took about 53 s each, against 14 s alone.
+show only their start, and runs that shared a core count twice. The drift,
+start-up, step and soc_start runs are cut at 12 s, which the tool's patience
+makes 36 s.
 
 | Bench | Runs | One run at tt (s) | All runs (s) |
 |---|---|---|---|
-| bias_start | 3 | 8 | 24 |
-| drift | 24 | 4 | 101 |
-| leakage | 6 | 35 | 307 |
-| lock | 3 | 2638 | 8052 |
+| bias_start | 3 | 8 | 20 |
+| drift | 24 | 4 | 81 |
+| leakage | 6 | 159 | 498 |
+| lock | 3 | 1151 | 3432 |
 | mirror_ratio | 3 | 0 | 1 |
-| mismatch | 200 | 53 | 10539 |
-| ota_assist | 3 | 1 | 3 |
-| ota_op | 6 | 1 | 39 |
-| ota_range | 6 | 1 | 4 |
-| phases_timing | 6 | 19 | 400 |
-| review_duty | 6 | 96 | 1733 |
+| mismatch | 200 | 4 | 1341 |
+| ota_assist | 3 | 1 | 6 |
+| ota_op | 6 | 1 | 64 |
+| ota_range | 6 | 1 | 8 |
+| phases_timing | 6 | 25 | 378 |
+| review_duty | 6 | 159 | 672 |
 | review_switch | 4 | 1 | 2 |
 | rref_tc | 3 | 0 | 0 |
-| soc_start | 3 | 1 | 272 |
-| startup | 3 | 1 | 3 |
-| startup_low | 3 | 1 | 3 |
-| step | 6 | 3 | 20 |
-| vco_tune | 6 | 110 | 635 |
+| soc_start | 3 | 2 | 3 |
+| startup | 3 | 1 | 4 |
+| startup_low | 3 | 2 | 4 |
+| step | 6 | 3 | 30 |
+| vco_tune | 6 | 85 | 617 |
+| core_null (funtick_core.toml) | 3 | 767 | 1985 |
 
-All runs: 369 min of single-core time, 46 min on 8 cores.
-
-The whole `.ci/run` took 64 minutes on eight cores (3835 s), against an aim of
-30, with both configurations running side by side. The lock runs (about 45
-minutes each at the whole-circuit accuracy) set its length. Counting the cut
-runs at their limits, the whole-circuit configuration used about 490
-single-core minutes and the drawn core's about 100, far over the aim of 200.
+The whole `.ci/run` took 21 minutes 45 s on six cores (CI's run limited to
+them with `taskset`, while two other cores ran the long runs outside CI), and
+125 single-core minutes by `time` (user time of every process it started),
+against aims of 30 minutes on eight cores and 200 single-core minutes. Both
+configurations run side by side. The three lock runs, about 19 minutes each,
+set its length. The whole runs that CI cuts need, at tt: about 60 CPU minutes
+a step run, 40 a start-up run and 25 a high-range drift run.
