@@ -147,10 +147,10 @@ listed in `signoff/pending`, which CI prints, with its reason.
 | `layout/` | the core's drawing script and its KLayout helpers (device cells, picture) |
 | `measure/` | waveform measurements (period, frequency, settling, excursion) |
 | `tests/` | tests of `measure/`, with their synthetic inputs in `tests/cases/` |
-| `tools/` | sizing scripts and the generators of `tables/` |
+| `tools/` | sizing scripts, the generators of `tables/`, and the crossings run (`crossings.toml`, `crossings.py`) |
 | `tables/` | gm/ID and delay tables swept from the kit's models (generated) |
 | `signoff/` | the sign-off configurations, the specification's limits and the pending list |
-| `doc/` | design notes, the design review and recorded attempts |
+| `doc/` | design notes, the design review, recorded attempts and the crossings table (generated) |
 
 ## Verification
 
