@@ -25,7 +25,7 @@ signoff: layout
 # the whole-circuit runs that CI cuts at 12 s, run whole; about ten
 # single-core hours, outside CI; its figures go into the README with the run named
 long: layout
-	sed 's/^minutes = 0.2$$/minutes = 90/' $(CONFIG) > build/long.toml
+	sed 's/^minutes = .*/minutes = 90/' $(CONFIG) > build/long.toml
 	signoff run build/long.toml
 
 # generated inputs, committed with their generators

@@ -1,5 +1,4 @@
 funtick_bias operating point with the branch mirror and the ota diode as loads
-.include "$ROOT/cells/core/mirror.spice"
 
 .include "$ROOT/cells/core/mirror.spice"
 

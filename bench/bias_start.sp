@@ -1,5 +1,4 @@
 funtick_bias start-up after a supply ramp, on enable rising, and from a forced start
-.include "$ROOT/cells/core/mirror.spice"
 
 .param t_supply=1m t_enable_low=1p t_enable_high=1m kick=0
 .include "$ROOT/cells/core/mirror.spice"

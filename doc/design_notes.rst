@@ -326,19 +326,21 @@ The period wander after lock was numerical.
 Whole-circuit CPU time.
    At gear with a largest step of 1 ns a high-range microsecond cost about
    10 CPU seconds, 90 % of it in the evaluation of some 330 PSP devices
-   (``rusage`` of a 10 us lock deck at tt: 80,742 Newton iterations, 218 s of
-   239 s in matrix load). KLU and a looser trtol changed nothing, and a
-   4 ns largest step moved the edges by 0.055 % of a period against a 0.5 ns
-   reference, because the accuracy of the edges rests on the largest step.
-   The trapezoidal rule with a 2 ns step kept the edges within 0.006 % of
-   the same reference (gear at 1 ns: 0.009 %) with 30 % fewer iterations, and
-   lock at tt then gave 1995.0 kHz, 249.47 kHz and scatter of 0.0010 % and
-   0.0006 %, the figures of the gear runs. With a 16 ns largest step in the
-   low range the lock run on the extracted core stopped at 139.9 us at tt
-   ("timestep too small" at 2e-20 s) and the low-range step run at 91.5 us
-   (in the copy's phase generator), and with 8 ns the lock run ran to the
-   end, so the low range keeps 8 ns. Every whole-circuit deck uses this accuracy
-   through ``bench/accuracy.inc``.
+   (``rusage``: 80,742 Newton iterations, 218 s of 239 s in matrix load).
+   This and the figures below come from test copies of the lock deck cut to
+   10 us at tt (``signoff sim``, not kept), compared edge by edge with a
+   0.5 ns gear reference. KLU changed neither the iterations nor the time.
+   A 4 ns largest step moved the mean period by 0.055 %, because the
+   accuracy of the edges rests on the largest step. The trapezoidal rule
+   with a 2 ns step moved it by 0.006 % (gear at 1 ns: 0.009 %) with 30 %
+   fewer iterations. A test copy of the lock bench with the doubled C_OUT
+   on the schematic core then gave 1995.0 kHz, 249.47 kHz and scatter of
+   0.0010 % and 0.0006 % at tt, the figures of the gear runs. With a 16 ns
+   largest step in the low range the lock run on the extracted core stopped
+   at 139.9 us at tt ("timestep too small" at 2e-20 s) and the low-range
+   step run at 91.5 us (in the copy's phase generator). With 8 ns the lock
+   run ran to the end, so the low range keeps 8 ns. Every whole-circuit
+   deck uses this accuracy through ``bench/accuracy.inc``.
 
 Acquisition at fast_hot from a tt starting point.
    The lock runs started every corner from the control voltage that locks
