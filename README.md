@@ -211,10 +211,13 @@ makes 36 s.
 | vco_tune | 6 | 85 | 617 |
 | core_null (funtick_core.toml) | 3 | 767 | 1985 |
 
-The whole `.ci/run` took 21 minutes 45 s on six cores (CI's run limited to
-them with `taskset`, while two other cores ran the long runs outside CI), and
-125 single-core minutes by `time` (user time of every process it started),
-against aims of 30 minutes on eight cores and 200 single-core minutes. Both
-configurations run side by side. The three lock runs, about 19 minutes each,
-set its length. The whole runs that CI cuts need, at tt: about 60 CPU minutes
+The whole `.ci/run` took 21 minutes 45 s on six cores (that run, limited to
+them with `taskset`, while two other cores ran long runs outside CI) and 125
+single-core minutes by `time` (user time of every process it started). A
+second clean-clone run on all eight cores, of commit c62b6df (two bias decks
+that included the mirror twice, and `make long`), took 23 minutes 47 s and
+144 single-core minutes, with the same lock, core and mismatch figures and
+the same verdicts. The aims are 30 minutes on eight cores and 200 single-core
+minutes. Both configurations run side by side, and the three lock runs,
+about 19 minutes each, set its length. The whole runs that CI cuts need, at tt: about 60 CPU minutes
 a step run, 40 a start-up run and 25 a high-range drift run.
