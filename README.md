@@ -214,7 +214,7 @@ makes 36 s.
 The whole `.ci/run` took 21 minutes 45 s on six cores (that run, limited to
 them with `taskset`, while two other cores ran long runs outside CI) and 125
 single-core minutes by `time` (user time of every process it started). A
-second clean-clone run on all eight cores, of commit c62b6df (two bias decks
+second clean-clone run on all eight cores, of commit c62b6df (which mends two bias decks
 that included the mirror twice, and `make long`), took 23 minutes 47 s and
 144 single-core minutes, with the same lock, core and mismatch figures and
 the same verdicts. The aims are 30 minutes on eight cores and 200 single-core
