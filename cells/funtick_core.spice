@@ -39,21 +39,27 @@ xholdc vc hold2_c track transfer vss sample_hold
 xholdr vr hold2_r track transfer vss sample_hold
 
 * ota into r_z and c_out; r_z*c_out = r_ref*c_in+, which puts the zero on the vc pole
-* the start-up assist charges c_out, so that vctl takes no step across r_z
-xota vdd vss hold2_c hold2_r vctl zout iota enable ota
+* the start-up assist drives vctl too, so that its step across r_z leads its ramp on c_out by the
+* vc pole and the acquisition does not ring; fed into c_out alone it rang for 60 us after lift
+xota vdd vss hold2_c hold2_r vctl vctl iota enable ota
 
 * r_z is two r_ref in parallel and c_out twenty units (40 pF), so the loop gain is half that of
 * one r_ref on ten units, which damps the lock, and the zero stays in place
 xrz vctl zout vss rref
 xrz2 vctl zout vss rref
-xcout0 zout vss cap_cmim w=36.46u l=36.46u
-xcout1 zout vss cap_cmim w=36.46u l=36.46u
-xcout2 zout vss cap_cmim w=36.46u l=36.46u
-xcout3 zout vss cap_cmim w=36.46u l=36.46u
-xcout4 zout vss cap_cmim w=36.46u l=36.46u
-xcout5 zout vss cap_cmim w=36.46u l=36.46u
-xcout6 zout vss cap_cmim w=36.46u l=36.46u
-xcout7 zout vss cap_cmim w=36.46u l=36.46u
+* eight of the twenty units sit on lift, which rises with enable (and with the supply when enable
+* is tied high), so zout starts near 0.4 vdd, below the lock voltage at every corner, instead of
+* slewing through the vco's floor region from 0 V
+xliftp lift enable_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xliftn lift enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xcout0 zout lift cap_cmim w=36.46u l=36.46u
+xcout1 zout lift cap_cmim w=36.46u l=36.46u
+xcout2 zout lift cap_cmim w=36.46u l=36.46u
+xcout3 zout lift cap_cmim w=36.46u l=36.46u
+xcout4 zout lift cap_cmim w=36.46u l=36.46u
+xcout5 zout lift cap_cmim w=36.46u l=36.46u
+xcout6 zout lift cap_cmim w=36.46u l=36.46u
+xcout7 zout lift cap_cmim w=36.46u l=36.46u
 xcout8 zout vss cap_cmim w=36.46u l=36.46u
 xcout9 zout vss cap_cmim w=36.46u l=36.46u
 xcout10 zout vss cap_cmim w=36.46u l=36.46u
@@ -70,7 +76,7 @@ xcout19 zout vss cap_cmim w=36.46u l=36.46u
 * replica of the eight slices' off-state current on vr, so that it cancels in the ratio
 xreplica vr vss vss vss sg13_lv_nmos w=4.8u l=0.13u ng=8 as=1.60p ad=1.60p ps=15.04u pd=15.04u
 
-* enable low: vc and c_out discharged; vctl follows c_out through r_z
+* enable low: vc and c_out discharged and lift low; vctl follows c_out through r_z
 * minimum-length stacks whose middle node is held at vdd while enabled, so that the upper device
 * sees a negative v_gs and its leakage is cut
 xdisvc1 vc enable_b vcmid vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u

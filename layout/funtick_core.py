@@ -393,7 +393,8 @@ def mirror_row(kit, names):
     joints = {"d": ["d23", "d12"], "r": ["r23", "r12"], "c": ["c23", "c12"], "x": ["vdd", "vdd"]}
     fingers = [("mirror", nets[finger], "vdd" if finger == "x" else "ibranch", "vdd", joints[finger])
                for finger in order]
-    place_devices(kit, row, names, 0.0, fingers + [("logic_p", "enable_b", "enable", "vdd")])
+    place_devices(kit, row, names, 0.0, fingers + [("logic_p", "enable_b", "enable", "vdd"),
+                                                   ("logic_p", "lift", "enable_b", "vdd")])
     place_taps(kit, row, names["ntap"], "vdd")
     return row
 
@@ -418,6 +419,7 @@ def place_switches(kit, row, names, x):
         ("transfer", "hold2_r", "transfer", "hold1_r"),
         ("track", "hold1_r", "track", "vr"),
         ("logic_n", "enable_b", "enable", "vss"),
+        ("logic_n", "lift", "enable_b", "vss"),
         ("discharge", "zout", "enable_b", "vss", ["zmid"]),
     ]
     return place_devices(kit, row, names, x, devices)
@@ -452,7 +454,7 @@ def ota_p_row(kit, names):
                 ("ota_cascode_p", "vctl", "cascode_p", "up"), ("ota_cbias", "cascode_n", "iota", "vdd"),
                 ("ota_diode_p", "cascode_p", "cascode_p", "vdd"),
                 ("ota_limit", "raise", "iota", "vdd"), ("ota_excess", "raise", "raise", "vdd"),
-                ("ota_boost", "zout", "raise", "vdd", 2),
+                ("ota_boost", "vctl", "raise", "vdd", 2),
                 ("ota_limit", "drop", "iota", "vdd"), ("ota_excess", "drop", "drop", "vdd"),
                 ("ota_copy", "lower", "drop", "vdd", 2),
                 ("discharge_hold", "vcmid", "enable_b", "vdd"), ("discharge_hold", "zmid", "enable_b", "vdd")]
@@ -471,7 +473,7 @@ def ota_n_rows(kit, names):
     devices += [("ota_load", "left", "left", "load_a4", 1)]
     devices += [("ota_cascode_n", "turn", "cascode_n", "turn_low"), ("ota_cascode_n", "vctl", "cascode_n", "down"),
                 ("ota_narrow", "cascode_n", "cascode_n", "vss", 2), ("ota_narrow", "cascode_p", "cascode_n", "vss", 2),
-                ("ota_short_n", "lower", "lower", "vss", 2), ("ota_short_n", "zout", "lower", "vss", 2)]
+                ("ota_short_n", "lower", "lower", "vss", 2), ("ota_short_n", "vctl", "lower", "vss", 2)]
     place_devices(kit, first, names, 0.0, devices)
     place_taps(kit, first, names["ptap"], "vss")
 
@@ -491,12 +493,13 @@ def cap_rows(kit, names):
     plate = (PLATE_AT[0], PLATE_AT[1])
     bottom = (BOTTOM_AT[0], BOTTOM_AT[1])
 
-    # c_out, two rows of ten units
+    # c_out, two rows of ten units; the first four of each sit on lift
     for half in range(2):
         row = Row(f"c_out{half}")
         x = 0.0
-        for _ in range(10):
-            x = place_unit(row, unit, width, height, x, [(*plate, "zout"), (*bottom, "vss")])
+        for index in range(10):
+            lower = "lift" if index < 4 else "vss"
+            x = place_unit(row, unit, width, height, x, [(*plate, "zout"), (*bottom, lower)])
         rows.append(row)
 
     # holds about c_r, then r_ref and r_z

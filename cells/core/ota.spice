@@ -1,4 +1,4 @@
-* symmetrical ota with a dead-zone start-up assist, whose output goes to c_out
+* symmetrical ota with a dead-zone start-up assist on a pin of its own
 .subckt ota vdd vss inp inn out assist iota enable
 
 * bias: iota sinks four 25 nA fingers out of this diode (100 nA, 12.5 nA in the low range)
