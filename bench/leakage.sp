@@ -3,7 +3,9 @@ Off-state current into the core's held nodes at lock, as a frequency error
 .include "$ROOT/cells/core/rref.spice"
 .param v_r=0.3 vctl_lock=0.56 iota_bias={100n/(1+7*low_range)}
 .param period={0.5u*(1+7*low_range)} c_sw={2p*(1+7*low_range)}
-.option method=gear reltol=1e-6 abstol=1e-15
+* abstol is 1e-14, because at 1e-15 newton does not settle on the kit's psp devices and every
+* operating point fell back to a transient op
+.option method=gear reltol=1e-6 abstol=1e-14
 .csparam v_r_cs={v_r} vdd_cs={vdd} range_cs={low_range} period_cs={period} c_sw_cs={c_sw}
 
 vsupply vdd 0 dc {vdd}
@@ -44,6 +46,8 @@ vrcopy rcopy 0 dc {v_r}
 
 .control
 set num_threads=1
+* a transient op runs for 1 ms, because the default 10 us ends before the low-range ota has settled
+optran 1 1 1 1u 1m 0
 let v_high = vdd_cs
 let v_share_b = range_cs*vdd_cs
 let v_reset_b = (1 - range_cs)*vdd_cs
