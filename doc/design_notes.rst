@@ -258,8 +258,14 @@ Operating points of the leakage bench.
    left middle nodes between off devices, and the operating point turned to
    NaN at reltol 1e-6. The mirror now runs from 2.4 uA, and a copy of it at
    the same drain voltages takes its current out of vc and vr. At slow_cold
-   the operating point still fails to converge in both ranges, so the bench
-   has figures at tt and fast_hot only.
+   the operating point still failed to converge in both ranges, for the
+   reason given in the entry on the OTA's two operating points: at abstol
+   1e-15 every operating point of the bench fell back to a 10 us transient
+   op, which either stopped with "timestep too small" or left the OTA
+   unsettled (a transconductance of -1.53 uS at ss, -40 C and 1.08 V in the
+   low range). The bench now runs at abstol 1e-14 with a 1 ms transient op.
+   Every operating point converges through gmin stepping at the three
+   corners in both ranges, and the six runs take 20 s where they took 498 s.
 
 The ring stayed still after the operating point.
    At ff, -40 C and 1.08 V the drift bench's ring sat at its balanced
@@ -369,17 +375,37 @@ Mismatch samples spent a minute each in a DC sweep.
    feedback loop within 25 uV.
 
 Two operating points of the OTA at slow_cold in the low range.
-   ota_op at slow_cold in the low range converges only through ngspice's
-   transient fallback, and the state it finds depends on the netlist's form.
-   With the harness as it is, the loads sit at 0.141 V, the turn-round
-   diode at 1.017 V carries almost nothing, the supply current is 18.8 nA
-   and the gain 75.7 dB. With a zero-volt controlled source added in the
-   input path the loads sit at 0.293 V, the turn-round branch conducts, the
-   supply current is 44.5 nA (one eighth of the high range's, as designed)
-   and the gain is 45.2 dB, under the row's 50 dB. The crossings run found
-   the second state at ss, -40 C and 1.08 V too. Which state the OTA takes
-   in the loop has not been shown, so the figure that CI prints for this
-   corner is not trusted and the case is listed.
+   ota_op at slow_cold in the low range found one of two states, depending
+   on the netlist's form: loads at 0.141 V with the turn-round branch off,
+   18.8 nA and 75.7 dB, or loads at 0.293 V with it on, 44.5 nA and 45.2 dB,
+   under the row's 50 dB. The crossings run printed the first at ss, -40 C
+   and 1.08 V. The first is not an operating point. In it the input pair
+   drives 6.27 nA into each load stack while the stack passes 2.4 pA, and a
+   transient started from it reaches the second state within 100 us. It is
+   where ngspice's transient op stopped. At the bench's abstol of 1e-15 the
+   Newton iterations do not settle on the kit's PSP devices, even when
+   .nodeset starts them from the solution found at 1e-14 (tt, low range),
+   so gmin and source stepping fail and ngspice falls back to a transient
+   op. Its default length of 10 us is shorter than the time the low range's
+   6 nA needs to charge the loads' gates. The 45.2 dB came from the same
+   fallback at the first point of the output sweep.
+
+   ota_op now runs at abstol 1e-14, where its operating points converge
+   through gmin or source stepping, and every sweep starts at the operating
+   point. A sweep point that still falls back (one at slow_cold and one at
+   fast_hot, both in the low range) gets a 1 ms transient op, which settles,
+   and the transconductance then agrees within 0.4 % with an AC analysis at
+   the same operating point (a test copy, not kept). The new
+   figure state_spread_mv (row ota_one_state, at most 1 mV) is the largest
+   difference on six OTA nodes between the operating points from two
+   starting guesses (loads low with the turn-round branch off, loads high
+   with it on) and the state after 200 us of transient. It is at most
+   0.032 mV at the three corners and at the crossings in both ranges, and
+   309.7 mV with the old settings at slow_cold in the low range. The OTA has
+   one state, and its devices are unchanged. At slow_cold in the low range
+   it draws 44.5 nA against 354 nA in the high range and gains 73.1 dB, and
+   the lowest gain is 56.3 dB at fast_hot in the low range (``signoff sim
+   signoff/funtick.toml ota_op --corner CORNER --at low_range=R``).
 
 Duty dependence of the extracted core in the low range.
    On the extracted core the held difference moves by -0.064 % of V_R
@@ -396,6 +422,15 @@ Leakage bench on the extracted core.
    on the extracted core at tt (the DC sweep of vc stops at 0.2875 V in
    emirror_c), where the schematic converged. The high range gives a total
    of -0.171 % over every held node at tt, most of it the -573 pA into vctl.
+   The stop was in a transient op that ngspice fell back on, and emirror_c
+   was only the first equation it named. With the settings of the entry on
+   the bench's operating points, leakage_vc lies between +8.3e-6 % (slow_cold,
+   high range) and +0.0054 % (fast_hot, low range) at the three corners
+   (``signoff sim signoff/funtick.toml leakage -j 2``), and within ±0.004 %
+   at the crossings. The vctl figure is the OTA's balance current rather
+   than leakage. It is -1087 pA at slow_cold in the high range, where
+   ota_range prints -1.11 nA of balance current, and brings total_pct to
+   -0.184 % there.
 
 The step bench was never run whole before.
    The first whole run (step at tt, high range, 51 CPU minutes, outside CI)
