@@ -46,8 +46,6 @@ vrcopy rcopy 0 dc {v_r}
 
 .control
 set num_threads=1
-* a transient op runs for 1 ms, because the default 10 us ends before the low-range ota has settled
-optran 1 1 1 1u 1m 0
 let v_high = vdd_cs
 let v_share_b = range_cs*vdd_cs
 let v_reset_b = (1 - range_cs)*vdd_cs

@@ -263,9 +263,9 @@ Operating points of the leakage bench.
    1e-15 every operating point of the bench fell back to a 10 us transient
    op, which either stopped with "timestep too small" or left the OTA
    unsettled (a transconductance of -1.53 uS at ss, -40 C and 1.08 V in the
-   low range). The bench now runs at abstol 1e-14 with a 1 ms transient op.
-   Every operating point converges through gmin stepping at the three
-   corners in both ranges, and the six runs take 20 s where they took 498 s.
+   low range). At abstol 1e-14 every operating point of the bench converges
+   through gmin stepping, at the three corners and the crossings in both
+   ranges, and the six runs take 20 s where they took 498 s.
 
 The ring stayed still after the operating point.
    At ff, -40 C and 1.08 V the drift bench's ring sat at its balanced
