@@ -265,7 +265,8 @@ Operating points of the leakage bench.
    unsettled (a transconductance of -1.53 uS at ss, -40 C and 1.08 V in the
    low range). At abstol 1e-14 every operating point of the bench converges
    through gmin stepping, at the three corners and the crossings in both
-   ranges, and the six runs take 20 s where they took 498 s.
+   ranges, and the six runs take 29 CPU seconds, where they took 498 s in
+   the clean-clone CI run.
 
 The ring stayed still after the operating point.
    At ff, -40 C and 1.08 V the drift bench's ring sat at its balanced
@@ -387,16 +388,16 @@ Two operating points of the OTA at slow_cold in the low range.
    .nodeset starts them from the solution found at 1e-14 (tt, low range),
    so gmin and source stepping fail and ngspice falls back to a transient
    op. Its default length of 10 us is shorter than the time the low range's
-   6 nA needs to charge the loads' gates. The 45.2 dB came from the same
-   fallback at the first point of the output sweep.
+   6 nA needs to charge the loads' gates. Both gains came from sweeps whose
+   first points fell back in the same way.
 
    ota_op now runs at abstol 1e-14, where its operating points converge
    through gmin or source stepping, and every sweep starts at the operating
    point. A sweep point that still falls back (one at slow_cold and one at
    fast_hot, both in the low range) gets a 1 ms transient op, which settles,
    and the transconductance then agrees within 0.4 % with an AC analysis at
-   the same operating point (a test copy, not kept). The new
-   figure state_spread_mv (row ota_one_state, at most 1 mV) is the largest
+   the same operating point (a test copy, not kept). The new figure
+   state_spread_mv (row ota_one_state, at most 1 mV) is the largest
    difference on six OTA nodes between the operating points from two
    starting guesses (loads low with the turn-round branch off, loads high
    with it on) and the state after 200 us of transient. It is at most
