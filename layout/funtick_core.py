@@ -543,6 +543,32 @@ def cap_rows(kit, names):
     return rows
 
 
+# nets that a grounded track or spine keeps apart: the c and r sides of the sampled pair, and the phases from
+# every other signal
+SIDE = {"vc": "c", "hold1_c": "c", "hold2_c": "c", "c12": "c", "c23": "c",
+        "vr": "r", "hold1_r": "r", "hold2_r": "r", "r12": "r", "r23": "r"}
+PHASES = {"share_a", "share_b", "reset_a", "reset_b", "track", "transfer"}
+SUPPLIES = {"vdd", "vss"}
+
+
+def needs_shield(first, second):
+    if first in SUPPLIES or second in SUPPLIES:
+        return False
+    if first in PHASES or second in PHASES:
+        return not (first in PHASES and second in PHASES)
+    return first in SIDE and second in SIDE and SIDE[first] != SIDE[second]
+
+
+def shielded(order):
+    """The order with None wherever a vss shield goes between two neighbours."""
+    result = []
+    for net in order:
+        if result and needs_shield(result[-1], net):
+            result.append(None)
+        result.append(net)
+    return result
+
+
 def route(top, rows):
     """Stack the rows with a channel under each, give each net a track in every channel that it needs and join
     the tracks of one net by a spine at the left."""
@@ -561,9 +587,9 @@ def route(top, rows):
         lower = sorted({pin[3] for pin in above} - {pin[3] for pin in below})
         shared = sorted({pin[3] for pin in above} & {pin[3] for pin in below})
         upper = sorted({pin[3] for pin in below} - {pin[3] for pin in above})
-        order = lower + shared + upper
+        order = shielded(lower + shared + upper)
         floor = y
-        levels = {net: floor + CHANNEL_MARGIN + n * TRACK_PITCH for n, net in enumerate(order)}
+        levels = {net: floor + CHANNEL_MARGIN + n * TRACK_PITCH for n, net in enumerate(order) if net}
         ceiling = floor + 2 * CHANNEL_MARGIN + max(len(order) - 1, 0) * TRACK_PITCH
         row.base = ceiling - row.bottom
         lowest = min((levels[pin[3]] for pin in below), default=ceiling)
@@ -574,9 +600,18 @@ def route(top, rows):
         for side, x, py, net, reach in below:
             start = row.base + py
             drops.append((net, x, start, lowest if reach else levels[net], levels[net]))
-        for net in order:
+        spans = {}
+        for net in filter(None, order):
             xs = [pin[1] for pin in above + below if pin[3] == net]
-            tracks[net].append((levels[net], min(xs), max(xs)))
+            spans[net] = (min(xs), max(xs))
+            tracks[net].append((levels[net], *spans[net]))
+
+        # a shield spans both neighbours and starts at the vss spine
+        for n, net in enumerate(order):
+            if net is None:
+                neighbours = (spans[order[n - 1]], spans[order[n + 1]])
+                level = floor + CHANNEL_MARGIN + n * TRACK_PITCH
+                tracks["vss"].append((level, min(span[0] for span in neighbours), max(span[1] for span in neighbours)))
         y = row.base + row.top + ROW_GAP
 
     landed = defaultdict(list)
@@ -594,7 +629,18 @@ def route(top, rows):
 
     # spines: every net with more than one track, and every port
     spined = sorted(net for net in tracks if len(tracks[net]) > 1 or net in PORTS)
-    spine_x = {net: -3.0 - n * SPINE_PITCH for n, net in enumerate(spined)}
+    reach = {net: (min(level for level, _, _ in tracks[net]), max(level for level, _, _ in tracks[net]) + 1.0)
+             for net in spined}
+    columns = []
+    for net in spined:
+        if columns and needs_shield(columns[-1], net) and overlap(reach[columns[-1]], reach[net]):
+            columns.append(None)
+        columns.append(net)
+    spine_x = {net: -3.0 - n * SPINE_PITCH for n, net in enumerate(columns) if net}
+    for n, net in enumerate(columns):
+        if net is None:
+            shield_spine(top, -3.0 - n * SPINE_PITCH, reach[columns[n - 1]], reach[columns[n + 1]],
+                         tracks["vss"], spine_x["vss"])
     for net, levels in tracks.items():
         for level, x0, x1 in levels:
             start = spine_x.get(net, x0)
@@ -606,7 +652,8 @@ def route(top, rows):
             wire(top, "m4", spine_x[net], min(ys), spine_x[net], max(ys) + 1.0)
     for net in PORTS:
         if net not in spine_x:
-            spine_x[net] = -3.0 - len(spine_x) * SPINE_PITCH
+            spine_x[net] = -3.0 - len(columns) * SPINE_PITCH
+            columns.append(net)
             wire(top, "m4", spine_x[net], 0.0, spine_x[net], 1.0)
         levels = [level for level, _, _ in tracks.get(net, [(0.0, 0, 0)])]
         x, y = spine_x[net], max(levels) + 1.0 if net in tracks else 1.0
@@ -614,6 +661,21 @@ def route(top, rows):
         top.add(gdstk.rectangle((snap(x - 0.15), snap(y - 0.15)), (snap(x + 0.15), snap(y + 0.15)), layer=50, datatype=2))
         top.add(gdstk.Label(net, (snap(x), snap(y)), layer=50, texttype=25))
     return y
+
+
+def overlap(first, second):
+    return first[0] < second[1] and second[0] < first[1]
+
+
+def shield_spine(top, x, first, second, vss_tracks, vss_x):
+    """A vss spine over the reach of both neighbours, tied to every vss track that crosses it."""
+    low, high = min(first[0], second[0]), max(first[1], second[1])
+    wire(top, "m4", x, low, x, high)
+    ties = [level for level, _, x1 in vss_tracks if low <= level <= high and vss_x < x < x1]
+    if not ties:
+        raise SystemExit(f"shield spine at x={x} crosses no vss track")
+    for level in ties:
+        stack(top, x, level, "m3", "m4")
 
 
 def check_drops(drops):
