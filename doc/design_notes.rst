@@ -382,14 +382,91 @@ Two operating points of the OTA at slow_cold in the low range.
    corner is not trusted and the case is listed.
 
 Duty dependence of the extracted core in the low range.
-   On the extracted core the held difference moves by -0.064 % of V_R
+   On the extracted core the held difference moved by -0.066 % of V_R
    between share duties of 0.4 and 0.6 in the low range at tt (review_duty,
-   both 25 and 100 settling cycles), against +0.030 % on the schematic. The
-   charge delivered in a cycle does not depend on the duty, so the shift
-   comes from the drawn core's wiring. The extracted netlist couples share_b
-   to vc by 59 fF (share_a by 0.36 fF) and vcmid and vctl to vr by 31 and
-   15 fF. Which of them moves the held difference has not been shown, and
-   the row is listed.
+   both 25 and 100 settling cycles), against +0.030 % on the schematic, and
+   the crossings gave -0.070 % (ff, 85 C, 1.08 V) and -0.090 % (ss MOS, bcs
+   passives). Copies of the extracted netlist of ``signoff sim
+   signoff/funtick.toml review_duty --corner tt --at low_range=1`` were run
+   with ngspice on that run's deck, each with some of Magic's coupling
+   capacitors removed (figures in % of V_R):
+
+   ========================================================  =====  ======
+   Coupling capacitors removed                               Count  Shift
+   ========================================================  =====  ======
+   none                                                          0  -0.066
+   share_b to vc (59.4 fF)                                       1  -0.065
+   vcmid to vr (30.6 fF)                                         1  -0.066
+   vctl to vr (16.9 fF)                                          1  -0.066
+   vc to vr (3.5 fF)                                             1  -0.060
+   vc and vr to the four hold nodes (8.6 fF)                     8  -0.056
+   every one (3669 fF)                                         783  +0.028
+   every one to vss                                            125  -0.068
+   every one between two signal nets                           658  +0.027
+   those of vc or vr with other signal nets                     74  -0.038
+   those among the four hold nodes                               6  -0.038
+   those of the hold nodes with other nets (not vc, vr)         68  -0.069
+   those of the phase nets with other nets                      39  -0.035
+   those of the branch mirror's stack joints                    51  -0.050
+   vc to the r stack joint r23 (27.9 fF)                         1  -0.050
+   track to the OTA's node right (22.2 fF)                       1  -0.032
+   track to transfer (31.4 fF)                                   1  -0.066
+   hold1_c to hold1_r (44.1 fF)                                  1  -0.044
+   hold2_c to hold1_r (43.0 fF)                                  1  -0.067
+   hold2_c to hold2_r (54.1 fF)                                  1  -0.072
+   ========================================================  =====  ======
+
+   The couplings first suspected (share_b to vc, vcmid and vctl to vr) do
+   not move the difference. Three others make up the miss and are worth
+   +0.072 % together: track to the OTA's node right, hold1_c to hold1_r, and
+   vc to the middle joint of the mirror's r stack. The router ordered the
+   tracks of a channel and the spines by name, so track and right were
+   neighbours in the channel under the first C_OUT row, hold1_c and hold1_r
+   in the channels under the switch row and the hold row and on their
+   spines, and r23 and vc in the mirror's channel. The last two carry vc's
+   step at the start of share onto vr, which settles with R_REF·C_R
+   (1.25 us), so the part left when track opens depends on the length of
+   share. The track edges reach right and from there, most likely through
+   the input device's gate-drain capacitance, the floating hold2_r, whose
+   time average then follows the share of the period that track is high.
+
+   The router now places a vss track between neighbouring channel tracks of
+   the c and r sides (vc, hold1_c, hold2_c and the c stack joints against
+   their r counterparts) and between a phase net and any other signal but a
+   phase. Between neighbouring spines of such nets whose spans overlap it
+   places a vss spine, tied to every vss track it crosses. The extraction
+   keeps 0.10 fF of vc to r23, 0.41 fF of hold1_c to hold1_r and 0.04 fF of
+   track to right, and the wiring rose from 3669 to 4009 fF and the area
+   from 0.283 to 0.290 mm² (``signoff run signoff/funtick_core.toml --only
+   drawn -j 2``, DRC clean, LVS 172 devices and 13 ports). review_duty on
+   the extracted core then gives, in % of V_R:
+
+   ================================  ==========  =========
+   Corner                            High range  Low range
+   ================================  ==========  =========
+   tt                                +0.021      +0.001
+   slow_cold                         +0.018      +0.014
+   fast_hot                          +0.029      +0.012
+   ss, -40 C, 1.08 V                 +0.018      +0.014
+   ss, -40 C, 1.32 V                 +0.017      +0.005
+   ff, 85 C, 1.08 V                  +0.028      +0.011
+   ff MOS, wcs passives              +0.018      +0.009
+   ss MOS, bcs passives              +0.025      -0.005
+   ================================  ==========  =========
+
+   The first three rows come from ``signoff sim signoff/funtick.toml
+   review_duty --corner CORNER --at low_range=R`` and the others from the
+   same bench in ``tools/crossings.toml``.
+
+   The nulls at tt moved from 1983.30 to 1984.83 kHz (+0.077 %) in the high
+   range and from 248.091 to 248.359 kHz (+0.108 %) in the low range, and
+   the null ratio from 7.9942 to 7.9918 (``signoff sim
+   signoff/funtick_core.toml core_null --corner tt``, on the drawing before
+   and after). The same three couplings removed from the earlier
+   extraction gave 1985.04 and 248.334 kHz, and share_b to vc removed gave
+   1983.28 and 248.089 kHz (copies of that run's deck), so the move is the
+   offset that those couplings put on the held difference at the bench's
+   own duty.
 
 Leakage bench on the extracted core.
    The leakage bench's operating point fails to converge in the low range
