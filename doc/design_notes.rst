@@ -466,7 +466,11 @@ Duty dependence of the extracted core in the low range.
    extraction gave 1985.04 and 248.334 kHz, and share_b to vc removed gave
    1983.28 and 248.089 kHz (copies of that run's deck), so the move is the
    offset that those couplings put on the held difference at the bench's
-   own duty.
+   own duty. At slow_cold the nulls are 1621.03 and 202.797 kHz (ratio
+   7.9934) and at fast_hot 2467.28 and 308.725 kHz (ratio 7.9918), against
+   1619.82, 202.566, 2464.95 and 308.402 kHz in the clean-clone run of the
+   earlier drawing (``signoff run signoff/funtick_core.toml -j 2``), so
+   every null rose by 0.07 to 0.11 %.
 
 Leakage bench on the extracted core.
    The leakage bench's operating point fails to converge in the low range
