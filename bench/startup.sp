@@ -21,12 +21,13 @@ alter renable r=1e12
 tran 4n 150u 0 $&edge_step uic
 wrdata startup_ramp.txt v(clk)
 
-* supply up, enable low for 2 us, then rising
-alter vsupply pwl=[ 0 $&vdd_cs 1 $&vdd_cs ]
+* supply up with enable low, then enable rising at 30 us
+* from rest rather than from an operating point, because the disabled circuit's operating point does
+* not converge at slow_cold, where nodes between off devices carry almost no current
 alter rtie r=1e12
 alter renable r=1k
-alter venable pwl=[ 0 0 2u 0 2.001u $&vdd_cs ]
-tran 4n 142u 0 $&edge_step
+alter venable pwl=[ 0 0 30u 0 30.001u $&vdd_cs ]
+tran 4n 170u 0 $&edge_step uic
 wrdata startup_enable.txt v(clk)
 .endc
 .end

@@ -118,6 +118,32 @@ Loop ringing after lock.
    run at tt never came within 1 % (attempt 8 for startup_time). The assist
    current, or a start level for C_OUT, has to grow with C_OUT.
 
+Start-up slewed through the VCO's floor and rang after lock.
+   The ramp case of the start-up bench at tt on the extracted core (test
+   copies of the bench's netlist with the ramp case alone and vctl, zout,
+   vc and the holds recorded, 150 us each, not kept) showed two causes. The
+   assist, about 0.4 uA into 40 pF, took zout from 0 V to 0.5 V in 55 us,
+   while the VCO sat near its floor (488 kHz) up to about 0.45 V. vc had
+   meanwhile saturated near 1.1 V, and its ten-cycle pole then kept the
+   assist on well past lock: the frequency peaked at 5696 kHz and rang
+   between 1.2 and 2.8 MHz until the end. With seven of the twenty C_OUT
+   units moved onto a node that rises with enable (and with the supply when
+   enable is tied high), zout started at 0.415 V and the slew took 15 us,
+   but the ringing remained (peak 4760 kHz, within 1 % after 113.5 us). A
+   ring whose swing is far outside the OTA's linear range is a slew-limited
+   loop with a lag: the assist fed into C_OUT alone has no zero, so its ramp
+   arrives a vc pole late. Fed into vctl, its step across R_Z leads the ramp
+   by R_Z·C_OUT, which is the vc pole at F. The copies with the assist into
+   vctl came within 1 % after 72.6 us (seven lifted units, peak 3983 kHz),
+   66.2 us (eight, 3835 kHz) and 68.6 us (eight, with the boost devices at
+   half width, 3005 kHz). The core now has eight units on the lift node,
+   driven by an inverter from enable_b, and the assist's output joins the
+   OTA's at vctl; the boost devices keep their width, so the idle leakages
+   of the two assists still cancel. A behavioural model of the loop
+   (ten-cycle vc pole, two-cycle hold, tanh OTA with the dead-zone assist
+   and a 2.5 us lag in the OTA's mirrors) reproduced these trends within
+   25 us and was used to choose the variants; it is not kept.
+
 VCO and phase generator
 -----------------------
 

@@ -43,7 +43,7 @@ if __name__ == "__main__":
     if sys.argv[1:] == ["low"]:
         cases = [separate_reference("startup_low_ramp.txt", 0.0, 850e-6, "startup_low_reference.txt", 300e-6)]
     else:
-        cases = [own_tail("startup_ramp.txt", 0.0, 150e-6), own_tail("startup_enable.txt", 2e-6, 142e-6)]
+        cases = [own_tail("startup_ramp.txt", 0.0, 150e-6), own_tail("startup_enable.txt", 30e-6, 170e-6)]
     for final, time, peak in cases:
         if final is not None:
             emit("final_khz", final / 1e3)
