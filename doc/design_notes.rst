@@ -578,7 +578,25 @@ The integrator's bench stops in the kit flip-flop.
    its internal nodes went to -8 V in the fourth iteration of a 1 ns step and
    the supply node followed to 126 V before the evaluations returned NaN.
    The 100 pF decoupling that the regulator needs as its output capacitor
-   moved the stop to 75.8 us (soc_start at tt). The row stays open.
+   moved the stop to 75.8 us (soc_start at tt). With the core's lift node
+   and the assist at vctl, and the trapezoidal rule at 2 ns, the whole tt
+   run stopped at 12.52 us, just after the regulator's ramp, with "trouble
+   with node vdd" (``signoff sim build/long.toml soc_start --corner tt``).
+   The cause is not found and the row stays open.
+
+The disabled circuit has no operating point at slow_cold.
+   The enable case of the start-up bench computed an operating point with
+   the supply up and enable low. At slow_cold that operating point failed
+   in gmin stepping, source stepping and the transient fallback (the first
+   whole run of the present core, outside CI), and a test copy of the
+   core before the lift node failed the same way, so the cause is the
+   disabled state and not the change. Alone, the core and the VCO each
+   converged only through the transient fallback, and the bias and the
+   phase generator directly. With every current source off, nodes between
+   off devices carry almost no current at -40 C, which leaves Newton's
+   matrix nearly singular. The enable case now starts from rest: the
+   supply ramps with enable low, and enable rises at 30 us. The time is
+   counted from enable rising.
 
 Layout
 ------

@@ -276,3 +276,19 @@ Review of the first cut
      - ``frequency_corners`` and ``range_ratio`` through the lock bench's
        0.1 % lock check at every corner; ``settle_high``,
        ``settle_low``, ``excursion_high`` and ``excursion_low``.
+   * - 23
+     - With the assist feeding C_OUT alone (the fix of row 17) and C_OUT at
+       40 pF (row 22), the start-up at tt on the extracted core slewed
+       through the VCO's floor region for 55 us, then peaked at 5696 kHz and
+       rang between 1.2 and 2.8 MHz, never within 1 % by 150 us. A
+       slew-limited loop whose drive has no zero rings with the vc pole's
+       lag.
+     - high
+     - Eight of the twenty C_OUT units sit on a node (lift) that an inverter
+       raises with enable, so zout starts near 0.4 vdd, below the lock
+       voltage. The assist now joins the OTA's output at vctl, so its step
+       across R_Z leads its ramp by R_Z·C_OUT, the vc pole at F; the step is
+       a proportional term that ends when the assist lets go.
+     - ``startup_time`` (peak printed as ``peak_khz``) and ``startup_low``
+       outside CI at tt, slow_cold and fast_hot (README); ``leakage_vc``,
+       ``assist_current`` and the lock bench in CI.

@@ -74,3 +74,13 @@ design, not on the simulator.
        doubled C_OUT halved the assist's slew and the overshoot is slewed
        back as slowly. The assist current, or a start level for C_OUT, has
        to grow with C_OUT.
+   * - 9
+     - eight of the twenty C_OUT units on a node that an inverter raises
+       with enable, and the assist's output joined to the OTA's at vctl
+       (the core as extracted, with the shielded routing; ``signoff sim
+       build/long.toml startup --corner CORNER``, outside CI); the enable
+       case now starts from rest with enable low until 30 us, because the
+       disabled circuit's operating point does not converge at slow_cold
+     - met: 66.51 us (ramp case) and 56.35 us (enable case) at tt, peak
+       3829 kHz; 80.74 us and 69.27 us at slow_cold, peak 3589 kHz;
+       65.94 us and 59.71 us at fast_hot, peak 4378 kHz

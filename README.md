@@ -24,8 +24,9 @@ capacitance, and the other blocks as schematics.
  +------------+ ibranch +--------------------------------------------------+
  | beta       |-------->| mirror -> vr: R_REF, C_R -> hold -> hold2_r      |
  | multiplier |  iota   |        -> vc: C_IN+, slices -> hold -> hold2_c   |
- | start-up   |-------->| OTA(hold2_c, hold2_r) -> R_Z + C_OUT             |--+ vctl
- +------------+         +--------------------------------------------------+  |
+ | start-up   |-------->| OTA(hold2_c, hold2_r) + assist -> R_Z + C_OUT    |--+ vctl
+ +------------+         | lift: 8 of 20 C_OUT units raised by enable       |  |
+                        +--------------------------------------------------+  |
                             ^ share, reset, track, transfer                   |
                          +--+---------------+    +-----------------+          |
                          | funtick_phases   |<---| funtick_vco     |<---------+
@@ -38,7 +39,7 @@ capacitance, and the other blocks as schematics.
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| enable | input, static | high runs the oscillator; low stops it with clk low, turns the bias off and discharges vc and C_OUT |
+| enable | input, static | high runs the oscillator and lifts C_OUT's start level to about 0.4 vdd; low stops it with clk low, turns the bias off and discharges vc and C_OUT |
 | low_range | input, static | low selects 2 MHz (one slice), high selects 250 kHz (eight slices) |
 | clk | output | full-swing clock |
 
@@ -65,7 +66,8 @@ with its reason.
 | Mismatch error, 3σ (%) | ±1.5 | met in both ranges (100 samples each) | -1.185 to +0.926 over both ranges (100 samples each) | | |
 | OTA offset σ (mV, stretch) | at most 1 | 0.63 high range, 0.88 low range | 0.631 high range, 0.878 low range | | |
 | Drift, both ranges | ±1.5 % | cut | cut; whole runs outside CI had not locked in 60 us and 250 us | cut | cut |
-| Start-up, high range, and integrator's start-up | at most 100 us | cut | cut; outside CI missed, not within 1 % after 150 us (ramp) and 140 us (enable), peak 5696 kHz | cut | cut |
+| Start-up, high range (ramp and enable cases) | at most 100 us | cut | cut; outside CI 66.51 and 56.35 us, peak 3829 kHz | cut; outside CI 80.74 and 69.27 us, peak 3589 kHz | cut; outside CI 65.94 and 59.71 us, peak 4378 kHz |
+| Integrator's start-up | at most 100 us | cut | cut; outside CI the run stopped at 12.52 us | cut | cut |
 | Start-up, low range | at most 800 us | 429.75 us (outside CI) | cut | cut | cut |
 | Step, both ranges | at most 60 cycles, at most 30 % | cut | cut; outside CI 50 cycles and 17.8 % (high range), 30 cycles and 0.003 % (low range) | cut | cut |
 
