@@ -72,8 +72,11 @@ with its reason.
 | Step, both ranges | at most 60 cycles, at most 30 % | cut | cut; outside CI 50 cycles and 17.8 % (high range), 30 cycles and 0.003 % (low range) | cut | cut |
 
 Figures marked "outside CI" come from whole runs of the same benches with
-`signoff sim build/long.toml BENCH --corner tt`, the configuration that `make
-long` writes, on the present core and the benches as committed.
+`signoff sim build/long.toml BENCH --corner CORNER`, the configuration that
+`make long` writes. The start-up figures are from the core with its lift node
+and shielded routing (the start-up commit of 2026-12-24, 04:45 to 05:55). The
+step figures are from the core before those two changes (commit b83d18d),
+and the step bench was not rerun after them.
 
 The mismatch rows run on the OTA and branch-mirror schematics (the drawn core
 is not simulated with mismatch). The extracted core locks 0.8 % lower than
