@@ -2,10 +2,8 @@ Funtick start-up from rest in the low range
 .include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 .include "$ROOT/cells/funtick.spice"
 .include "$ROOT/bench/harness.inc"
-.include "$ROOT/bench/preset.inc"
 .include "$ROOT/bench/accuracy.inc"
 .param low_range=1
-.include "$ROOT/bench/lock_point.inc"
 
 * 10 us supply ramp, enable tied to it
 vsupply vdd 0 pwl(0 0 10u {vdd})
@@ -18,10 +16,5 @@ save v(clk)
 * from rest
 tran 16n 850u 0 $&edge_step_low uic
 wrdata startup_low_ramp.txt v(clk)
-
-* final: a separate run from near lock with the bias running
-alter vpreset_on dc=1
-tran 16n 300u 0 $&edge_step_low
-wrdata startup_low_reference.txt v(clk)
 .endc
 .end

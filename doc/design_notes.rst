@@ -584,6 +584,17 @@ The integrator's bench stops in the kit flip-flop.
    with node vdd" (``signoff sim build/long.toml soc_start --corner tt``).
    The cause is not found and the row stays open.
 
+The low-range start-up's reference run did not lock.
+   startup_low took its final frequency from a second run that started near
+   lock through bench switches (closed for the first microsecond). On the
+   present core at tt that run started at 1.8 MHz in the low range and was
+   still at 0.83 MHz after 300 us, while the run from rest locked at
+   247.71 kHz (``signoff sim build/long.toml startup_low --corner tt``,
+   outside CI). Why the preset left the loop so far above lock was not
+   found. The run from rest lasts 850 us, so its own last 64 cycles give
+   the final frequency, as in the high range, and the preset run and its
+   switches are gone.
+
 The disabled circuit has no operating point at slow_cold.
    The enable case of the start-up bench computed an operating point with
    the supply up and enable low. At slow_cold that operating point failed

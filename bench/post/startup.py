@@ -32,16 +32,9 @@ def own_tail(name, start, stop):
     return final, time_to_lock(judged, start, stop, final), peak_frequency(judged, start)
 
 
-def separate_reference(name, start, stop, reference, reference_stop):
-    """Final frequency from a separate near-lock run."""
-    final = locked_frequency(clock_edges(reference, supply() / 2, reference_stop), 16)
-    edges = clock_edges(name, supply() / 2, stop)
-    return final, time_to_lock(edges, start, stop, final), peak_frequency(edges, start)
-
-
 if __name__ == "__main__":
     if sys.argv[1:] == ["low"]:
-        cases = [separate_reference("startup_low_ramp.txt", 0.0, 850e-6, "startup_low_reference.txt", 300e-6)]
+        cases = [own_tail("startup_low_ramp.txt", 0.0, 850e-6)]
     else:
         cases = [own_tail("startup_ramp.txt", 0.0, 150e-6), own_tail("startup_enable.txt", 30e-6, 170e-6)]
     for final, time, peak in cases:

@@ -68,7 +68,7 @@ with its reason.
 | Drift, both ranges | ±1.5 % | cut | cut; whole runs outside CI had not locked in 60 us and 250 us | cut | cut |
 | Start-up, high range (ramp and enable cases) | at most 100 us | cut | cut; outside CI 66.51 and 56.35 us, peak 3829 kHz | cut; outside CI 80.74 and 69.27 us, peak 3589 kHz | cut; outside CI 65.94 and 59.71 us, peak 4378 kHz |
 | Integrator's start-up | at most 100 us | cut | cut; outside CI the run stopped at 12.52 us | cut | cut |
-| Start-up, low range | at most 800 us | 429.75 us (outside CI) | cut | cut | cut |
+| Start-up, low range | at most 800 us | 429.75 us (outside CI, C_OUT at 20 pF) | cut; outside CI 220.04 us, peak 317.3 kHz | cut | cut |
 | Step, both ranges | at most 60 cycles, at most 30 % | cut | cut; outside CI 50 cycles and 17.8 % (high range), 30 cycles and 0.003 % (low range) | cut | cut |
 
 Figures marked "outside CI" come from whole runs of the same benches with
