@@ -66,8 +66,8 @@ while pass < 2
   let c_found = abs(imag(i(vcap_copy)))/(2*pi*1meg)
   let f_target = 1/(lock_factor*slices*r_found*c_found)
 
-  * secant search for the vctl that gives it on the copy; the loop runs in the first trial
-  * only, to read v_r, because the whole circuit has no operating point
+  * secant search for the vctl that gives it on the copy; the loop runs beside it, because the
+  * whole circuit has no operating point, so v_r is read from the first trial
   alter vcopy_supply dc=$&copy_volts
   alter vcopy_range dc=$&range_volts
   alter vsupply dc=$&copy_volts
@@ -83,9 +83,6 @@ while pass < 2
       tran $&edge_step $&t_first 0 $&largest
       meas tran v_r avg v(xdut.xcore.vr) from=$&t_settled to=$&t_first
       let vr_found = v_r
-      alter vsupply dc=0
-      alter vload dc=0
-      alter vrange dc=0
     else
       alter vcopy_control dc=$&x1
       tran $&edge_step $&t_copy 0 $&largest
