@@ -101,7 +101,11 @@ while pass < 2
       if abs(error) < 2e-3
         let done = 1
       else
-        let x_next = x1 + (f_target - f1)*(x1 - x0)/(f1 - f0)
+        * two trials too slow to measure give no slope, so the next one steps up
+        let x_next = x1 + 0.02
+        if abs(f1 - f0) > 0
+          let x_next = x1 + (f_target - f1)*(x1 - x0)/(f1 - f0)
+        end
         let x0 = x1
         let f0 = f1
         let x1 = x_next
