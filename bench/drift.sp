@@ -45,8 +45,11 @@ let x_next = 0
 let count = 0
 let done = 0
 while pass < 2
+  * the reference starts from the same state in every run, whatever the point found
   if pass > 0
     alterparam vdd=1.2
+    alterparam v_lock=0.3
+    alterparam vctl_lock=0.55
     reset
     option temp=27
   end
