@@ -453,13 +453,82 @@ The step bench was never run whole before.
    of 5.01 %, 30 cycles and no opposite excursion.
 
 Drift runs do not lock from the corner's near-lock state.
-   The drift bench starts each point from the near-lock state of the corner
-   whose supply it shares (``bench/lock_point.inc``), but at -40 C and 85 C
-   the VCO's frequency at that control voltage is far from lock. None of the
-   eight points at tt had locked within the lock bench's lengths (60 us high
-   range, 250 us low range, ``signoff sim build/long.toml drift --corner
-   tt``, outside CI): the last two windows still differed by 0.3 to 2.7 %.
-   Each point needs its own near-lock state, or about twice the cycles.
+   The drift bench started each point from the near-lock state of the corner
+   whose supply it shares (``bench/lock_point.inc``), but V_R moves from
+   about 0.24 V at -40 C to 0.36 V at 85 C, and at -40 C and 85 C the VCO's
+   frequency at that control voltage is far from lock. None of the eight
+   points at tt had locked within 60 us (high range) and 250 us (low range)
+   (``signoff sim build/long.toml drift --corner tt``, outside CI): the last
+   two windows still differed by 0.3 to 2.7 %. The references at ss and ff
+   started from tt's state for the same reason.
+   Each run, point and reference, now finds its own state in the deck
+   (``bench/drift_point.inc``). V_R is the mean of vr over the last
+   microsecond of a 4 us loop run (the whole low-range copy window in the
+   low range). The expected lock frequency is 1/(k·N·R·C), where R and C are
+   a copy of R_REF at 1.2 uA and one slice capacitor at the run's
+   temperature, N is the number of slices, and k (1.0102 high range, 1.0090
+   low range) is the ratio of 1/(N·R·C) to the locked frequency of the
+   extracted core at tt, 27 C and 1.2 V (1979.54 kHz and 247.738 kHz in the
+   README's sign-off run). A free-running copy of the VCO, with its own phase
+   generator and pin load, is brought to that frequency by a secant search
+   on its control source to within 0.2 %. The found V_R and vctl replace
+   v_lock and vctl_lock through alterparam and reset, and the copy is
+   unpowered for the measured run, in which no bench source touches the
+   loop. At tt, -40 C and 1.32 V the search gave V_R = 0.258 V and
+   vctl = 0.5711 V in five trials, against 0.361 V and 0.601 V from the old
+   presets, and the reference search gave 0.2935 V and 0.5262 V for a target
+   of 1979.92 kHz. Both high-range runs at -40 C then locked, with the last
+   two 16-cycle windows within 0.007 % (1.32 V) and 0.017 % (1.08 V), and the
+   reference within 0.001 %. Each run starts about 1 % above its target and
+   settles within some 60 cycles. The figures are in the table below (tt,
+   ``signoff sim build/long.toml drift --corner tt --at temp=-40 --at
+   vdd=1.32 --at low_range=0``, and likewise for 1.08 V, outside CI, 58 CPU
+   minutes a run). The 85 C points, the low range, slow_cold and fast_hot
+   have not been run with the new presets.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point (high range, tt)
+        - Locked frequency (kHz)
+        - Drift (%)
+        - Locked
+      * - 27 C, 1.2 V (reference)
+        - 1979.65
+        -
+        - yes
+      * - -40 C, 1.32 V
+        - 1974.35
+        - -0.268
+        - yes
+      * - -40 C, 1.08 V
+        - 1973.66
+        - -0.302
+        - yes
+
+   The -40 C, 1.08 V figure is taken against the reference of the 1.32 V
+   run, because its own reference had not finished. The reference's search
+   then started from the state that the point had found, so the two
+   references read V_R 0.4 % apart after 4 us (0.2935 V and 0.2924 V). The
+   reference now starts from the same state in every run.
+
+The whole circuit has no operating point.
+   An ``op`` of the drift deck at tt, 85 C and 1.32 V failed through
+   dynamic gmin stepping, true gmin stepping and source stepping, and the
+   transient op that followed stopped with "timestep too small" with NaN on
+   every node of the bias. The transient's own operating point converges
+   only because the near-lock initial conditions hold the loop's nodes. The
+   drift bench therefore reads V_R from a short transient and takes its
+   operating points with both oscillators unpowered. The cause of the
+   failure was not traced.
+
+An unpowered loop stopped the copy's trials at -40 C.
+   To save time the drift bench first ran the VCO copy's trials with the
+   loop's supply at 0 V. With the initial conditions still holding vc, vr,
+   the holds and vctl at 0.26 V to 0.57 V on an unpowered core, the
+   transient op failed with "timestep too small" at tt, -40 C and 1.32 V,
+   and every later trial of the search was lost. The loop now stays powered
+   beside the copy in every trial.
 
 The integrator's bench stops in the kit flip-flop.
    The soc_start bench feeds the IP from a 10 ohm regulator output, ties
