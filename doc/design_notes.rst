@@ -460,11 +460,11 @@ Drift runs do not lock from the corner's near-lock state.
    points at tt had locked within 60 us (high range) and 250 us (low range)
    (``signoff sim build/long.toml drift --corner tt``, outside CI): the last
    two windows still differed by 0.3 to 2.7 %. The references at ss and ff
-   started from tt's state for the same reason.
+   also started from tt's state, which is not their own.
    Each run, point and reference, now finds its own state in the deck
    (``bench/drift_point.inc``). V_R is the mean of vr over the last
-   microsecond of a 4 us loop run (the whole low-range copy window in the
-   low range). The expected lock frequency is 1/(k·N·R·C), where R and C are
+   microsecond of the search's first trial, which runs the loop for 4 us in
+   the high range and 24 us in the low range. The expected lock frequency is 1/(k·N·R·C), where R and C are
    a copy of R_REF at 1.2 uA and one slice capacitor at the run's
    temperature, N is the number of slices, and k (1.0102 high range, 1.0090
    low range) is the ratio of 1/(N·R·C) to the locked frequency of the
@@ -510,7 +510,9 @@ Drift runs do not lock from the corner's near-lock state.
    run, because its own reference had not finished. The reference's search
    then started from the state that the point had found, so the two
    references read V_R 0.4 % apart after 4 us (0.2935 V and 0.2924 V). The
-   reference now starts from the same state in every run.
+   reference now starts from the same state in every run. That change, and
+   a step of 20 mV when two trials are too slow to measure, came after these
+   runs and have not been run whole.
 
 The whole circuit has no operating point.
    An ``op`` of the drift deck at tt, 85 C and 1.32 V failed through
