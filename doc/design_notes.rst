@@ -482,8 +482,8 @@ Drift runs do not lock from the corner's near-lock state.
    reference within 0.001 %. Each run starts about 1 % above its target and
    settles within some 60 cycles. The figures are in the table below (tt,
    ``signoff sim build/long.toml drift --corner tt --at temp=-40 --at
-   vdd=1.32 --at low_range=0``, and likewise for 1.08 V, outside CI, 58 CPU
-   minutes a run). The 85 C points, the low range, slow_cold and fast_hot
+   vdd=1.32 --at low_range=0``, and likewise for 1.08 V, outside CI, 58 and
+   68 CPU minutes). The 85 C points, the low range, slow_cold and fast_hot
    have not been run with the new presets.
 
    .. list-table::
@@ -503,14 +503,13 @@ Drift runs do not lock from the corner's near-lock state.
         - yes
       * - -40 C, 1.08 V
         - 1973.66
-        - -0.302
+        - -0.304
         - yes
 
-   The -40 C, 1.08 V figure is taken against the reference of the 1.32 V
-   run, because its own reference had not finished. The reference's search
-   then started from the state that the point had found, so the two
-   references read V_R 0.4 % apart after 4 us (0.2935 V and 0.2924 V). The
-   reference now starts from the same state in every run. That change, and
+   The reference's search started from the state that the point had found,
+   so the two runs read the reference's V_R 0.4 % apart after 4 us
+   (0.2935 V and 0.2924 V). Their references still locked within 0.001 % of
+   each other (1979.65 kHz and 1979.67 kHz). The reference now starts from the same state in every run. That change, and
    a step of 20 mV when two trials are too slow to measure, came after these
    runs and have not been run whole.
 
