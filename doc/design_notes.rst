@@ -509,7 +509,11 @@ Drift runs do not lock from the corner's near-lock state.
    The reference's search started from the state that the point had found,
    so the two runs read the reference's V_R 0.4 % apart after 4 us
    (0.2935 V and 0.2924 V). Their references still locked within 0.001 % of
-   each other (1979.65 kHz and 1979.67 kHz). The reference now starts from the same state in every run. That change, and
+   each other (1979.65 kHz and 1979.67 kHz). V_R is not settled after 4 us:
+   a short test copy of the present deck at tt, 27 C and 1.2 V read 0.2995 V
+   from the 0.3 V start, against 0.2935 V from 0.258 V, so the preset can
+   miss V_R by about 2 %, which the loop absorbed in these runs. The
+   reference now starts from the same state in every run. That change, and
    a step of 20 mV when two trials are too slow to measure, came after these
    runs and have not been run whole.
 
