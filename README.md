@@ -65,7 +65,7 @@ with its reason.
 | Period scatter after lock, high and low range (%) | at most 0.02 (design review) | 0.0010, 0.0003 | 0.0015, 0.0008 | 0.0082, 0.0002 | 0.0046, 0.0004 |
 | Mismatch error, 3σ (%) | ±1.5 | met in both ranges (100 samples each) | -1.185 to +0.926 over both ranges (100 samples each) | | |
 | OTA offset σ (mV, stretch) | at most 1 | 0.63 high range, 0.88 low range | 0.631 high range, 0.878 low range | | |
-| Drift, both ranges | ±1.5 % | cut | cut; whole runs outside CI had not locked in 60 us and 250 us | cut | cut |
+| Drift, both ranges | ±1.5 % | cut | cut; outside CI high range -0.268 % (-40 °C, 1.32 V) and -0.304 % (-40 °C, 1.08 V), other points not run | cut | cut |
 | Start-up, high range (ramp and enable cases) | at most 100 us | cut | cut; outside CI 66.51 and 56.35 us, peak 3829 kHz | cut; outside CI 80.74 and 69.27 us, peak 3589 kHz | cut; outside CI 65.94 and 59.71 us, peak 4378 kHz |
 | Integrator's start-up | at most 100 us | cut | cut; outside CI the run stopped at 12.52 us | cut | cut |
 | Start-up, low range | at most 800 us | 429.75 us (outside CI, C_OUT at 20 pF) | cut; outside CI 220.04 us, peak 317.3 kHz | cut | cut |
@@ -76,23 +76,23 @@ Figures marked "outside CI" come from whole runs of the same benches with
 `make long` writes. The start-up figures are from the core with its lift node
 and shielded routing (the start-up commit of 2026-12-24, 04:45 to 05:55). The
 step figures are from the core before those two changes (commit b83d18d),
-and the step bench was not rerun after them.
+and the step bench was not rerun after them. The drift figures are from
+that core too, with the drift deck of commit 857fe80.
 
 The mismatch rows run on the OTA and branch-mirror schematics (the drawn core
 is not simulated with mismatch). The extracted core locks 0.8 % lower than
 the schematic at tt, because the switch nodes' wiring adds to C_SW.
 
 Block rows met at every corner in the extracted run: bias_startup,
-share_time_constant, lag_match, rref_residual, ota_input_headroom, ota_gain
-(with a doubt at slow_cold in the low range, where the OTA has two DC states,
-see `signoff/pending`), the vctl window rows, assist_current, the phase rows
-and mirror_ratio. duty_independence misses on the extracted core in the low
-range. The VCO rows are met where measured; the VCO's low-range tuning run at
-fast_hot stops in ngspice. leakage_vc is met at tt (high range) and fast_hot,
-and its operating point fails at slow_cold and in the low range at tt. The
-planted mirror fault (a finger dropped from one mirror unit) fails
-mirror_ratio. `doc/crossings.rst` has every block bench at the crossings of
-the specification's ranges.
+share_time_constant, lag_match, rref_residual, ota_input_headroom, ota_gain,
+ota_one_state (the OTA has one operating point, from two starting guesses),
+the vctl window rows, assist_current, duty_independence, leakage_vc, the phase
+rows and mirror_ratio. The VCO rows are met where measured; the VCO's
+low-range tuning run at fast_hot stops in ngspice. The planted mirror fault
+(a finger dropped from one mirror unit) fails mirror_ratio.
+`doc/crossings.rst` has every block bench at the crossings of the
+specification's ranges, from before the OTA benches and the core's routing
+were reworked; their crossing figures since are in the design notes.
 
 ### Drawn core
 
