@@ -46,9 +46,10 @@ capacitance, and the other blocks as schematics.
 ## Results
 
 The extracted columns come from the sign-off run of the clean-clone
-`bash .ci/run` of 2026-12-24 at 01:52 (commit c43031f, `signoff run
+`bash .ci/run` of 2026-12-24 at 07:00 (commit a2e5286, `signoff run
 signoff/funtick.toml`, SIGNOFF OPEN), in which every whole-circuit bench ran the core as
-extracted from its drawing, with C_OUT at 40 pF and R_Z halved. The
+extracted from its drawing, with C_OUT at 40 pF (eight units on the lift node), R_Z halved
+and the shielded routing. The
 schematic column comes from the clean-clone run of 2026-12-23 at 19:38, on the
 schematic core with C_OUT at 20 pF and lock runs of 100 us and 560 us. "Cut"
 marks a row whose CI runs are stopped at their time limit (`minutes` in
@@ -58,11 +59,11 @@ with its reason.
 
 | Figure | Specification | Schematic, tt | Extracted, tt | Extracted, slow_cold | Extracted, fast_hot |
 |---|---|---|---|---|---|
-| High-range frequency (kHz) | 1940 to 2060 at tt, 1500 to 2700 | 1995.08 | 1979.54 | 1616.03 | 2460.76 |
-| Low-range frequency (kHz) | | 249.475 | 247.738 | 202.356 | 307.906 |
-| Range ratio | 7.96 to 8.04 | 7.9971 | 7.9905 | 7.9861 | 7.9919 |
-| Power, high range (uW) | at most 20 at tt | 9.41 | 9.95 | 5.76 | 15.19 |
-| Period scatter after lock, high and low range (%) | at most 0.02 (design review) | 0.0010, 0.0003 | 0.0015, 0.0008 | 0.0082, 0.0002 | 0.0046, 0.0004 |
+| High-range frequency (kHz) | 1940 to 2060 at tt, 1500 to 2700 | 1995.08 | 1981.06 | 1617.32 | 2462.45 |
+| Low-range frequency (kHz) | | 249.475 | 247.732 | 202.334 | 307.914 |
+| Range ratio | 7.96 to 8.04 | 7.9971 | 7.9968 | 7.9933 | 7.9972 |
+| Power, high range (uW) | at most 20 at tt | 9.41 | 9.97 | 5.78 | 15.22 |
+| Period scatter after lock, high and low range (%) | at most 0.02 (design review) | 0.0010, 0.0003 | 0.0018, 0.0001 | 0.0047, 0.0005 | 0.0024, 0.0001 |
 | Mismatch error, 3σ (%) | ±1.5 | met in both ranges (100 samples each) | -1.185 to +0.926 over both ranges (100 samples each) | | |
 | OTA offset σ (mV, stretch) | at most 1 | 0.63 high range, 0.88 low range | 0.631 high range, 0.878 low range | | |
 | Drift, both ranges | ±1.5 % | cut | cut; outside CI high range -0.268 % (-40 °C, 1.32 V) and -0.304 % (-40 °C, 1.08 V), other points not run | cut | cut |
@@ -113,18 +114,18 @@ sits between the same segments of the two copies. C_OUT is two rows of ten
 units. The C and R hold paths are mirror images. The null is the phase
 frequency at which hold2_c equals hold2_r, with the loop open and the phases
 driven by transistor inverters (bench `core_null`). The figures are from the
-clean-clone CI run of 2026-12-24 at 01:52 (`signoff run
+clean-clone CI run of 2026-12-24 at 07:00 (`signoff run
 signoff/funtick_core.toml -j 2`), which ended in SIGNOFF PASS.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| High-range null (kHz) | 1983.30 | 1619.82 | 2464.95 |
-| Low-range null (kHz) | 248.091 | 202.566 | 308.402 |
-| Null ratio (7.96 to 8.04) | 7.9942 | 7.9965 | 7.9927 |
-| Plate capacitance spread (fF, at most 2) | 0.045 | 0.045 | 0.045 |
+| High-range null (kHz) | 1984.65 | 1620.90 | 2466.91 |
+| Low-range null (kHz) | 248.106 | 202.612 | 308.465 |
+| Null ratio (7.96 to 8.04) | 7.9992 | 8.0000 | 7.9974 |
+| Plate capacitance spread (fF, at most 2) | 0.052 | 0.052 | 0.052 |
 
-DRC has no violation in the kit's KLayout deck, LVS matches 172 devices and
-13 ports, the extracted wiring is 3669 fF and the area is 0.283 mm²
+DRC has no violation in the kit's KLayout deck, LVS matches 174 devices and
+13 ports, the extracted wiring is 4259 fF and the area is 0.293 mm²
 (the same run). The core_null operating point converges only by ngspice's transient
 fallback. Mismatch is not simulated on the drawn core.
 
@@ -196,33 +197,32 @@ makes 36 s.
 
 | Bench | Runs | One run at tt (s) | All runs (s) |
 |---|---|---|---|
-| bias_start | 3 | 8 | 20 |
-| drift | 24 | 4 | 81 |
-| leakage | 6 | 159 | 498 |
-| lock | 3 | 1151 | 3432 |
+| bias_start | 3 | 10 | 31 |
+| drift | 24 | 7 | 174 |
+| leakage | 6 | 5 | 22 |
+| lock | 3 | 1352 | 4245 |
 | mirror_ratio | 3 | 0 | 1 |
-| mismatch | 200 | 4 | 1341 |
-| ota_assist | 3 | 1 | 6 |
-| ota_op | 6 | 1 | 64 |
-| ota_range | 6 | 1 | 8 |
-| phases_timing | 6 | 25 | 378 |
-| review_duty | 6 | 159 | 672 |
-| review_switch | 4 | 1 | 2 |
-| rref_tc | 3 | 0 | 0 |
-| soc_start | 3 | 2 | 3 |
-| startup | 3 | 1 | 4 |
-| startup_low | 3 | 2 | 4 |
-| step | 6 | 3 | 30 |
-| vco_tune | 6 | 85 | 617 |
-| core_null (funtick_core.toml) | 3 | 767 | 1985 |
+| mismatch | 200 | 7 | 1575 |
+| ota_assist | 3 | 1 | 4 |
+| ota_op | 6 | 1 | 32 |
+| ota_range | 6 | 1 | 7 |
+| phases_timing | 6 | 19 | 507 |
+| review_duty | 6 | 171 | 734 |
+| review_switch | 4 | 1 | 3 |
+| rref_tc | 3 | 0 | 1 |
+| soc_start | 3 | 1 | 3 |
+| startup | 3 | 2 | 4 |
+| startup_low | 3 | 1 | 4 |
+| step | 6 | 4 | 27 |
+| vco_tune | 6 | 125 | 785 |
+| core_null (funtick_core.toml) | 3 | 853 | 2285 |
 
-The whole `.ci/run` took 21 minutes 45 s on six cores (that run, limited to
-them with `taskset`, while two other cores ran long runs outside CI) and 125
-single-core minutes by `time` (user time of every process it started). A
-second clean-clone run on all eight cores, of commit c62b6df (which mends two bias decks
-that included the mirror twice, and `make long`), took 23 minutes 47 s and
-144 single-core minutes, with the same lock, core and mismatch figures and
-the same verdicts. The aims are 30 minutes on eight cores and 200 single-core
-minutes. Both configurations run side by side, and the three lock runs,
-about 19 minutes each, set its length. The whole runs that CI cuts need, at tt: about 60 CPU minutes
-a step run, 40 a start-up run and 25 a high-range drift run.
+The whole `.ci/run` of 07:00 took 26 minutes 0 s on eight cores, while one
+lock run outside CI shared them, and 145 single-core minutes by `time`
+(user time of every process it started). The earlier clean-clone runs of
+the day took 21 minutes 45 s on six cores (125 single-core minutes) and
+23 minutes 47 s on eight (144). The aims are 30 minutes on eight cores and
+200 single-core minutes. Both configurations run side by side, and the three lock runs,
+about 23 minutes each, set its length. The whole runs that CI cuts need, at
+tt: about 60 CPU minutes a step run, 45 a start-up run (both cases) and 60
+a high-range drift run with its near-lock searches.
