@@ -74,8 +74,10 @@ with its reason.
 
 Figures marked "outside CI" come from whole runs of the same benches with
 `signoff sim build/long.toml BENCH --corner CORNER`, the configuration that
-`make long` writes. The start-up figures are from the core with its lift node
-and shielded routing (the start-up commit of 2026-12-24, 04:45 to 05:55). The
+`make long` writes. The high-range start-up figures are from commit fee24ab, the core with
+its lift node and shielded routing and the first VCO; the low-range start-up
+figure is from the ramp case of a run at commit 4daf5e7 (the same core, with
+the bench's later-removed reference run), read by the present post script. The
 step figures are from the core before those two changes (commit b83d18d),
 and the step bench was not rerun after them. The drift figures are from
 that core too, with the drift deck of commit 857fe80.
