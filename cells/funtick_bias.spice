@@ -41,26 +41,11 @@ xsoff1 giota1 low_range vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17
 xssrc1 siota1 high_range vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * start-up
-* sixteen minimum-width pmos in series limit the pull-up to tens of nA once running
-* the enable switch sits at the bottom of the stack, so that the stack nodes rest at vdd while
-* disabled; with the switch at the top they floated and one was driven to -12 V at the enable edge
-xps0 stack1 vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xps1 stack2 vss stack1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xps2 stack3 vss stack2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xps3 stack4 vss stack3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xps4 stack5 vss stack4 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xps5 stack6 vss stack5 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xps6 stack7 vss stack6 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xps7 stack8 vss stack7 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xps8 stack9 vss stack8 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xps9 stack10 vss stack9 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xps10 stack11 vss stack10 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xps11 stack12 vss stack11 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xps12 stack13 vss stack12 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xps13 stack14 vss stack13 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xps14 stack15 vss stack14 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xps15 stack16 vss stack15 vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpsen start enable_b stack16 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* one long minimum-width pmos limits the pull-up to tens of nA once running
+* the enable switch sits below it, so that its drain rests at vdd while disabled; with the
+* switch at the top a floating node was driven to -12 V at the enable edge
+xpstart stack vss vdd vdd sg13_lv_pmos w=0.15u l=154u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpsen start enable_b stack vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xnsense start nbias vss vss sg13_lv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnkick pbias start vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

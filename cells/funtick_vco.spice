@@ -7,30 +7,10 @@ xlrp low_range_b low_range vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad
 xlrn low_range_b low_range vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * own reference
-* one long nmos with its gate at enable sets about 100 nA; its current rises with vdd as the ring's charge per cycle does
+* one 0.15/192 um nmos with its gate at enable sets about 100 nA; its current rises with vdd as the ring's charge per cycle does
 * W=1u L=2u puts the diode in weak inversion at 100 nA, matching the tail mirror
 xrefp pref pref vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 0.15/200 um as twenty 0.15/10 um units, because one 200 um device drove whole runs to NaN
-xrefn0 pref enable refs1 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrefn1 refs1 enable refs2 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrefn2 refs2 enable refs3 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrefn3 refs3 enable refs4 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrefn4 refs4 enable refs5 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrefn5 refs5 enable refs6 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrefn6 refs6 enable refs7 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrefn7 refs7 enable refs8 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrefn8 refs8 enable refs9 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrefn9 refs9 enable refs10 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrefn10 refs10 enable refs11 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrefn11 refs11 enable refs12 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrefn12 refs12 enable refs13 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrefn13 refs13 enable refs14 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrefn14 refs14 enable refs15 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrefn15 refs15 enable refs16 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrefn16 refs16 enable refs17 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrefn17 refs17 enable refs18 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrefn18 refs18 enable refs19 vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrefn19 refs19 enable vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xrefn pref enable vss vss sg13_lv_nmos w=0.15u l=192u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * tail and floor
 * the floor sinks from the pair load, so the range switch divides it with the pair current
