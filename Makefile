@@ -1,10 +1,10 @@
 PYTHON ?= python3
 CONFIG := signoff/funtick.toml
 
-.PHONY: run test unit signoff long tables cases clean layout
+.PHONY: run test unit signoff long tables cases clean layout setup
 
 # whole oscillator at tt, both ranges
-run:
+run: layout
 	signoff sim $(CONFIG) lock --corner tt
 
 # everything CI runs
@@ -42,6 +42,10 @@ clean:
 KLAYOUT_KIT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout: build/funtick_core.gds
+
+# the drawing's only package outside the machine's tools
+setup:
+	$(PYTHON) -m pip install -q gdstk pytest
 
 build/layout/devices.gds: layout/funtick_core.py layout/kit_cells.py
 	mkdir -p build/layout
