@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/funtick.toml
 
-.PHONY: run test unit signoff long tables cases clean layout setup
+.PHONY: run test unit signoff corners long tables cases clean layout setup
 
 # whole oscillator at tt, both ranges
 run: layout
@@ -21,6 +21,16 @@ signoff: layout
 	wait $$core; drawn=$$?; \
 	cat build/funtick_core.log; \
 	test $$whole -eq 0 && test $$drawn -eq 0
+
+# the rows that CI judges at tt alone, run at the other two corners; their
+# figures go into the README with the run named
+CORNER_BENCHES := review_duty vco_tune phases_timing
+corners: layout
+	for corner in slow_cold fast_hot; do \
+	  for bench in $(CORNER_BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner $$corner --out build/corners/$$bench.$$corner || exit 1; \
+	  done; \
+	done
 
 # the whole-circuit runs that CI cuts at 12 s, run whole; about ten
 # single-core hours, outside CI; its figures go into the README with the run named
