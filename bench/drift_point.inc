@@ -1,5 +1,6 @@
 * near-lock state of one drift run, replaced in the deck before each loop run
 .param v_lock=0.3 vctl_lock=0.55
+.param v_c={v_lock} v_r={v_lock} v_hc={v_lock} v_hr={v_lock}
 
 * locked frequency over 1/(slices R_REF C_slice) at tt, 27 C and 1.2 V on the extracted core
 .csparam drift_factor_high=1.0102 drift_factor_low=1.0090

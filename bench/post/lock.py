@@ -2,7 +2,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
-from measure import average, crossings, emit, locked_frequency, period_scatter, read_wrdata, run_path, supply  # noqa: E402
+from measure import (average, crossings, emit, locked_frequency, log_value, period_scatter, read_wrdata,  # noqa: E402
+                     run_path, supply)
 
 
 def locked(name, t_end, cycles):
@@ -17,8 +18,8 @@ def locked(name, t_end, cycles):
     return frequency, power, held, period_scatter(edges, cycles)
 
 
-high, power_high, held_high, scatter_high = locked("lock_high.txt", 60e-6, 16)
-low, power_low, held_low, scatter_low = locked("lock_low.txt", 250e-6, 16)
+high, power_high, held_high, scatter_high = locked("lock_high.txt", log_value("stop_high_s"), 16)
+low, power_low, held_low, scatter_low = locked("lock_low.txt", log_value("stop_low_s"), 16)
 emit("f_high_khz", high / 1e3)
 emit("f_low_khz", low / 1e3)
 emit("range_ratio", high / low)
