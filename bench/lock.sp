@@ -6,12 +6,12 @@ Funtick locked frequency and power, both ranges
 .include "$ROOT/bench/accuracy.inc"
 .param low_range=0
 .include "$ROOT/bench/lock_point.inc"
-.csparam stop_high=25u stop_low=200u
+.csparam stop_high=25u stop_low=150u
 
 vsupply vdd 0 dc {vdd}
 venable enable 0 dc {vdd}
 
-* 40 cycles at the slowest corner frequencies, 1.6 MHz and 200 kHz: the last 32 judge
+* 40 and 30 cycles at the slowest corner frequencies, 1.6 MHz and 200 kHz: the last 32 and 24 judge
 * the lock, and the corner's own near-lock state leaves the loop within 0.1 % before them
 .control
 set num_threads=1

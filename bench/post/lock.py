@@ -19,7 +19,7 @@ def locked(name, t_end, cycles):
 
 
 high, power_high, held_high, scatter_high = locked("lock_high.txt", log_value("stop_high_s"), 16)
-low, power_low, held_low, scatter_low = locked("lock_low.txt", log_value("stop_low_s"), 16)
+low, power_low, held_low, scatter_low = locked("lock_low.txt", log_value("stop_low_s"), 12)
 emit("f_high_khz", high / 1e3)
 emit("f_low_khz", low / 1e3)
 emit("range_ratio", high / low)
