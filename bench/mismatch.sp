@@ -1,7 +1,8 @@
 OTA offset and branch-mirror ratio, one mismatch sample
 .include "$ROOT/cells/core/mirror.spice"
 .param v_r=0.3
-.option method=gear reltol=1e-6 abstol=1e-15
+* reltol 1e-5 moved no offset of 20 samples by more than 12 uV against 1e-6, in a third of the iterations
+.option method=gear reltol=1e-5 abstol=1e-15
 .csparam v_r_cs={v_r}
 
 .include "$ROOT/bench/ota_harness.inc"
