@@ -375,6 +375,70 @@ Whole-circuit CPU time.
    run ran to the end, so the low range keeps 8 ns. Every whole-circuit
    deck uses this accuracy through ``bench/accuracy.inc``.
 
+Whole-circuit accuracy chosen by edge error.
+   The whole-circuit budget of CI cannot hold every binding row at every
+   corner at trtol 1, so the accuracy was chosen again from test copies of
+   the lock deck cut to 16 us in the high range at tt (``signoff sim``, not
+   kept), compared period by period with a gear reference at reltol 1e-5
+   and a 0.5 ns largest step:
+
+   ======================================  ========  ===========  ============
+   Setting (trapezoidal, 2 ns step)        CPU s     rms period   mean of 16
+   ======================================  ========  ===========  ============
+   reltol 1e-4, trtol 1                    164       0.005 %      0.000 %
+   reltol 1e-4, trtol 7                    113       0.019 %      0.001 %
+   reltol 3e-4, trtol 7                    85        0.041 %      0.001 %
+   reltol 1e-4, trtol 7, vntol 1e-5        109       0.022 %      0.005 %
+   reltol 1e-3, trtol 7                    60        0.159 %      0.011 %
+   ======================================  ========  ===========  ============
+
+   The first row ran on the VCO with its twenty-unit reference stack, the
+   others on the single device (the second row ran on both, 115 s and
+   113 s). trtol 7 at reltol 1e-4 keeps the period-by-period error under
+   0.02 % of a period, and is the accuracy of every whole-circuit bench. Its
+   peak-to-peak scatter after lock (the lock bench's ``scatter_high_pct``)
+   is larger than the rms error, 0.08 % at tt, because an edge now and then
+   lands 0.2 ns off. That is a tenth of the settle rows' 0.2 % band.
+   reltol 1e-3 costs half as much, but its 0.16 % period noise is near that
+   band.
+
+Stacks that neither matching nor the drawing needs.
+   The VCO's reference (twenty 0.15/10 um NMOS units) and the bias
+   start-up pull-up (sixteen 0.15/10 um PMOS units) are single devices
+   again, since the stops that the stacks were meant to cure came from
+   Newton iterates across clock edges. A DC deck of both forms side by side
+   (``signoff sim``, not kept) gave the reference 117.0, 101.2 and 117.4 nA
+   as a stack at tt, slow_cold and fast_hot, and 124.4, 111.4 and 119.0 nA
+   as one 0.15/192 um device, which leaves the VCO's floor above its stack
+   value at every corner. The pull-up gave 35.9, 28.4 and 43.6 nA as a
+   stack into a node at 50 mV, and within 1 % of that as one 0.15/154 um
+   device. The cost of a whole-circuit microsecond hardly moved (113 s
+   against 115 s for 16 us), because devices whose terminals do not move
+   are bypassed. The OTA's and the branch mirror's stacks stay, since they
+   are matched and drawn.
+
+Lock runs rang in from their near-lock state.
+   Every lock run started 1 to 6 % away from its lock and took about 100
+   cycles to settle within 0.01 % (runs of 60 us and 250 us at tt,
+   slow_cold and fast_hot, not kept), so the runs needed 60 us and 250 us.
+   Two causes were found. vctl_lock no longer matched the VCO, whose local
+   gain at lock is about 18 % per mV at tt, and vc was preset to the held
+   value although a run starts in a share phase, where vc sits below it.
+   ``bench/lock_point.inc`` now holds vr, both holds and vctl of each corner
+   and range to 0.1 mV, taken from the means over the last cycles of those
+   runs, and vc below the held value by a share of V_R found at each corner
+   from the first cycles' frequency error at two trial values. The lock
+   runs then start within 0.5 % and are within 0.1 % after 16 cycles (lock
+   at tt, slow_cold and fast_hot), and last 25 us and 150 us, judged on two
+   windows of 16 and 12 cycles.
+
+Mismatch operating points.
+   Each mismatch sample took about 8 CPU s (``signoff sim signoff/funtick.toml
+   mismatch --samples 10``, 154 s for 20 runs), most of it in 8,500 Newton
+   iterations of ten operating points at reltol 1e-6. At reltol 1e-5 the
+   same 20 runs took 104 s and no offset moved by more than 12 uV
+   (0.004 % of frequency error), inside the bench's own 20 uV criterion.
+
 Acquisition at fast_hot from a tt starting point.
    The lock runs started every corner from the control voltage that locks
    at tt (0.53 V) and from V_R = 0.3 V on the held nodes. At fast_hot that
