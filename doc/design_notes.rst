@@ -392,9 +392,10 @@ Whole-circuit accuracy chosen by edge error.
    reltol 1e-3, trtol 7                    60        0.159 %      0.011 %
    ======================================  ========  ===========  ============
 
-   The first row ran on the VCO with its twenty-unit reference stack, the
-   others on the single device (the second row ran on both, 115 s and
-   113 s). trtol 7 at reltol 1e-4 keeps the period-by-period error under
+   The first and last rows ran on the VCO with its twenty-unit reference
+   stack against a reference run of that VCO, the others on the single
+   device against a reference run of their own (the second row ran on both,
+   115 s and 113 s). trtol 7 at reltol 1e-4 keeps the period-by-period error under
    0.02 % of a period, and is the accuracy of every whole-circuit bench. Its
    peak-to-peak scatter after lock (the lock bench's ``scatter_high_pct``)
    is larger than the rms error, 0.08 % at tt, because an edge now and then
