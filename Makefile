@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/funtick.toml
+JOBS ?= 2
 
-.PHONY: run test unit signoff long tables cases clean layout
+.PHONY: run test unit signoff long drift_loop tables cases clean layout
 
 # whole oscillator at tt, both ranges
 run:
@@ -27,6 +28,11 @@ signoff: layout
 long: layout
 	sed 's/^minutes = .*/minutes = 90/' $(CONFIG) > build/long.toml
 	signoff run build/long.toml
+
+# the closed-loop drift at every point of the drift rows, against the null's; about an hour of
+# CPU a run (24 runs), outside CI
+drift_loop: layout
+	signoff sim $(CONFIG) drift_loop -j $(JOBS) --corner tt,slow_cold,fast_hot --at temp=-40,85 --at vdd=1.08,1.32 --at low_range=0,1
 
 # generated inputs, committed with their generators
 tables:
