@@ -642,6 +642,140 @@ An unpowered loop stopped the copy's trials at -40 C.
    and every later trial of the search was lost. The loop now stays powered
    beside the copy in every trial.
 
+Closed-loop drift runs too long for CI.
+   The closed-loop drift deck needs about an hour of CPU a run, for its
+   searches on the VCO copy and some 90 cycles of lock, so CI cut every drift
+   run at 12 s and drift_high and drift_low were judged at no corner. That
+   deck is kept as ``bench/drift_loop.sp`` (``make drift_loop``, outside CI),
+   and the entries above on the drift bench refer to it. Drift now comes from
+   the null of the open frequency detector (``bench/detector.inc``,
+   ``bench/null_search.inc``), found at the point and at 1.2 V and 27 C in the
+   same deck. At tt the closed-loop runs above gave -0.268 % (-40 C, 1.32 V)
+   and -0.304 % (-40 C, 1.08 V) on the core before its lift node and shielded
+   routing, where the null gives -0.235 % and -0.288 % on the present core.
+   The 24 runs of ``signoff sim signoff/funtick.toml drift -j 2`` took
+   1875 CPU s (57 to 84 s a run in the high range, 72 to 119 s in the low
+   range), and every figure lies between -0.43 % and -0.01 %:
+
+   ============================  ========  =========  ========  =========
+   Corner, point                 High (%)  Ref (kHz)  Low (%)   Ref (kHz)
+   ============================  ========  =========  ========  =========
+   tt, -40 C, 1.08 V             -0.288    1981.14    -0.260    247.767
+   tt, -40 C, 1.32 V             -0.235               -0.211
+   tt, 85 C, 1.08 V              -0.192               -0.164
+   tt, 85 C, 1.32 V              -0.146               -0.116
+   slow_cold, -40 C, 1.08 V      -0.427    1624.40    -0.393    203.170
+   slow_cold, -40 C, 1.32 V      -0.380               -0.352
+   slow_cold, 85 C, 1.08 V       -0.084               -0.061
+   slow_cold, 85 C, 1.32 V       -0.034               -0.009
+   fast_hot, -40 C, 1.08 V       -0.117    2469.88    -0.098    308.835
+   fast_hot, -40 C, 1.32 V       -0.047               -0.022
+   fast_hot, 85 C, 1.08 V        -0.341               -0.343
+   fast_hot, 85 C, 1.32 V        -0.291               -0.276
+   ============================  ========  =========  ========  =========
+
+   The null bench at each corner's own supply and temperature (``signoff sim
+   signoff/funtick.toml null --corner CORNER``, 65 to 91 CPU s a run) lies
+   within 0.025 % of the closed-loop lock of the clean-clone CI run:
+
+   ==========  ===========  ===========  ==========  ===========  ==========
+   Corner      Null, high   Lock, high   Difference  Null, low    Lock, low
+   ==========  ===========  ===========  ==========  ===========  ==========
+   tt          1981.14      1981.06      +0.004 %    247.767      247.732
+   slow_cold   1617.46      1617.32      +0.009 %    202.372      202.334
+   fast_hot    2462.69      2462.45      +0.010 %    307.982      307.914
+   ==========  ===========  ===========  ==========  ===========  ==========
+
+   In the low range the differences are +0.014 %, +0.019 % and +0.022 %.
+   With trtol 7 in place of 1 the null at tt moved by +0.0015 % (high
+   range) and +0.0004 % (low range), and with reltol 1e-3 as well by
+   +0.0066 % and -0.0012 %, while the run took 51 and 42 CPU s against 65 s
+   (test copies of the null bench with those options, ``signoff sim`` at tt).
+   The old core_null, with bench pulses and hold2_c against hold2_r as its
+   null, lay 0.18 to 0.22 % above the lock, most of it the OTA's balance
+   current (-614 pA at tt in the high range, ``leakage`` bench), which the
+   OTA's output current now includes.
+
+The frequency detector has no operating point of its own.
+   An ``op`` of the bias, the extracted core and the phase generator at tt,
+   with the phases static in reset, failed through gmin and source stepping,
+   and the transient fallback ended with NaN on every node. The core with
+   ideal bias currents converged only through the transient fallback, with vc
+   at 1.098 V, and the bias alone converged at once (test decks at tt, not
+   kept). vc, with share open, and the four hold nodes are held only by off
+   switches at dc, and vc is driven by the branch mirror's current; the
+   failure was not traced to a device. With initial conditions on vc and the holds
+   (mid-reset, transfer closed) the transient's operating point converges
+   through dynamic gmin stepping at every corner, so the null bench takes
+   every reading from transients, and reads the slice capacitor from a copy
+   on a voltage ramp rather than from an ac analysis.
+
+The OTA's current lags its inputs by about ten cycles.
+   A 40-cycle run of the detector at tt from vc and the holds at 0.295 V
+   (high range, 1981.06 kHz, a test deck not kept) left the OTA's cycle-averaged current at
+   -1.68 nA after 39 cycles, with hold2_c 0.046 mV below hold2_r, where the
+   OTA's dc transfer gives about -0.68 nA. The current peaked at -10.3 nA
+   after eleven cycles while the held difference had fallen from -8.4 mV to
+   -4.5 mV. The OTA's mirrors carry tens of nanoamperes and settle over
+   microseconds, so a current read while the holds still move is the
+   history of the inputs. Each trial therefore starts from the fixed point of
+   vc and the holds, where the operating point puts the OTA at its dc state
+   for those inputs, and the current of the second cycle is taken, within
+   0.022 nA (0.004 % of F) of its value after 16 cycles at tt (a test deck
+   that ran on from the second trial).
+
+Aitken's and Shanks' extrapolation of the held voltages.
+   vc decays by 0.915 a cycle in the high range and 0.595 in the low range,
+   and the holds carry a second part that decays by about 0.33 a cycle,
+   because hold2 shares with hold1 and the OTA's input gates. Aitken's
+   extrapolation of three samples of vc, which assumes one pole, missed the
+   fixed point by 0.14 mV at tt (0.05 % of F). Shanks' transform of five
+   samples removes both poles but amplifies the simulator's noise: two runs
+   of the same netlist, whose samples agreed within 0.2 uV, gave fixed
+   points of hold2_c 86 uV apart (0.029 % of F), one in each configuration.
+   The poles are fixed instead (``bench/detector.inc``), because each is a
+   ratio of capacitors or of R_REF·C_R to the period and so the same at every
+   corner. For vc and hold2_c they are 0.915 (high range) or 0.595 (low
+   range) and 0.33, and for hold2_r, which follows v_r's own pole, 0.76 or
+   0.35 and 0.25 or 0.05. They were fitted to eleven samples of ten-cycle
+   runs at tt and fast_hot in both ranges (test decks, not kept), and with
+   them the first three samples of those runs give the fixed points within
+   28 uV of the fits (0.008 % of F). The two configurations' nulls at tt now agree within
+   0.0015 % (1981.14 and 1981.17 kHz).
+
+The null follows vctl through the OTA's finite gain.
+   With vctl held at 0.40, 0.55 and 0.75 V (``signoff sim
+   signoff/funtick.toml null --corner tt,slow_cold,fast_hot --at
+   vctl_hold=0.4,0.55,0.75 -j 2``) the null moves by:
+
+   ==========  ==================  =================
+   Corner      High, 0.40-0.75 V   Low, 0.40-0.75 V
+   ==========  ==================  =================
+   tt          -0.042 %            -0.048 %
+   slow_cold   -0.029 %            -0.037 %
+   fast_hot    -0.067 %            -0.118 %
+   ==========  ==================  =================
+
+   It is the OTA's output conductance over its transconductance, a gain of
+   about 58 dB at fast_hot in the low range. The lock voltages span 0.516 to
+   0.601 V at the three corners (``bench/lock_point.inc``). On the fast
+   process, where the slope is steepest, ``vco_tune`` at the drift points
+   (``signoff sim signoff/funtick.toml vco_tune --corner fast_hot --at
+   temp=-40,85 --at vdd=1.08,1.32 --at low_range=0 --at f_target=2465000``,
+   and at 27 C and 1.2 V) puts the lock between about 0.47 and 0.60 V in
+   the high range, and the same bench with ``--at low_range=1 --at
+   f_target=308500`` between about 0.47 and 0.58 V in the low range. Each
+   value is the bench's interpolation in log f, moved by the local tuning
+   gain to the target. The low-range point at 85 C and 1.32 V, which is the
+   fast_hot corner, stopped in its point at vctl = 0 V as listed in
+   ``signoff/pending``, and was read from its later points. Over those spans the null moves by 0.025 %
+   in the high range and 0.037 % in the low range. vctl is therefore held at
+   0.55 V in every run, and the finite gain's share of each drift figure,
+   which the closed loop has, is left out: at most 0.025 % at any point
+   against its reference on the fast process. The lock voltages of the
+   slow and typical processes were not mapped, where the null moves by at
+   most 0.048 % over the whole of 0.40 to 0.75 V.
+
 The integrator's bench stops in the kit flip-flop.
    The soc_start bench feeds the IP from a 10 ohm regulator output, ties
    enable and low_range through kit tie cells and buffers, and loads clk with
@@ -725,7 +859,10 @@ Null ratio moving between runs.
    about 0.1 % of its own. The deck now runs at reltol 1e-5 with 160
    high-range cycles and 30 low-range cycles. ``signoff run
    signoff/funtick_core.toml -j 2`` gives 7.9931 at tt, 7.9973 at slow_cold
-   and 7.9657 at fast_hot.
+   and 7.9657 at fast_hot. core_null has since become the null bench (see
+   the entry on closed-loop drift runs), which gives 7.9961, 7.9927 and
+   7.9962 (``signoff sim signoff/funtick_core.toml core_null --corner
+   CORNER``).
 
 Landings of one net a pad's width apart.
    With the branch mirror built of 8 um units, a dummy's gate drop from the

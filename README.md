@@ -66,7 +66,8 @@ with its reason.
 | Period scatter after lock, high and low range (%) | at most 0.02 (design review) | 0.0010, 0.0003 | 0.0018, 0.0001 | 0.0047, 0.0005 | 0.0024, 0.0001 |
 | Mismatch error, 3σ (%) | ±1.5 | met in both ranges (100 samples each) | -1.185 to +0.926 over both ranges (100 samples each) | | |
 | OTA offset σ (mV, stretch) | at most 1 | 0.63 high range, 0.88 low range | 0.631 high range, 0.878 low range | | |
-| Drift, both ranges | ±1.5 % | cut | cut; outside CI high range -0.268 % (-40 °C, 1.32 V) and -0.304 % (-40 °C, 1.08 V), other points not run | cut | cut |
+| Drift, high and low range (%) | ±1.5 | not run | -0.288 to -0.146, -0.260 to -0.116 | -0.427 to -0.034, -0.393 to -0.009 | -0.341 to -0.047, -0.343 to -0.022 |
+| Null against lock, high and low range (%) | within ±0.1 (design review) | not run | +0.004, +0.014 | +0.009, +0.019 | +0.010, +0.022 |
 | Start-up, high range (ramp and enable cases) | at most 100 us | cut | cut; outside CI 66.51 and 56.35 us, peak 3829 kHz | cut; outside CI 80.74 and 69.27 us, peak 3589 kHz | cut; outside CI 65.94 and 59.71 us, peak 4378 kHz |
 | Integrator's start-up | at most 100 us | cut | cut; outside CI the run stopped at 12.52 us | cut | cut |
 | Start-up, low range | at most 800 us | 429.75 us (outside CI, C_OUT at 20 pF) | cut; outside CI 220.04 us, peak 317.3 kHz | cut | cut |
@@ -79,8 +80,10 @@ its lift node and shielded routing and the first VCO; the low-range start-up
 figure is from the ramp case of a run at commit 4daf5e7 (the same core, with
 the bench's later-removed reference run), read by the present post script. The
 step figures are from the core before those two changes (commit b83d18d),
-and the step bench was not rerun after them. The drift figures are from
-that core too, with the drift deck of commit 857fe80.
+and the step bench was not rerun after them. The drift and null rows come
+from `signoff sim signoff/funtick.toml drift -j 2` (all 24 runs) and `signoff
+sim signoff/funtick.toml null --corner CORNER` on the open frequency detector,
+not from the clean-clone run, and the null is compared with that run's lock.
 
 The mismatch rows run on the OTA and branch-mirror schematics (the drawn core
 is not simulated with mismatch). The extracted core locks 0.8 % lower than
@@ -113,30 +116,34 @@ of the stack. The OTA's input pair is common-centroid, and its two load stacks
 are interleaved unit by unit with both centroids on the row's centre. R_Z is
 two copies of R_REF in parallel, and between two dummies each R_REF segment
 sits between the same segments of the two copies. C_OUT is two rows of ten
-units. The C and R hold paths are mirror images. The null is the phase
-frequency at which hold2_c equals hold2_r, with the loop open and the phases
-driven by transistor inverters (bench `core_null`). The figures are from the
+units. The C and R hold paths are mirror images. The null is the clock
+frequency at which the OTA's output current averages zero, with the loop open
+and the bias and phase generator as transistors (bench `core_null`, the null
+bench of the whole circuit). The null and ratio figures are from `signoff sim
+signoff/funtick_core.toml core_null --corner CORNER` and the rest from the
 clean-clone CI run of 2026-12-24 at 07:00 (`signoff run
 signoff/funtick_core.toml -j 2`), which ended in SIGNOFF PASS.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| High-range null (kHz) | 1984.65 | 1620.90 | 2466.91 |
-| Low-range null (kHz) | 248.106 | 202.612 | 308.465 |
-| Null ratio (7.96 to 8.04) | 7.9992 | 8.0000 | 7.9974 |
+| High-range null (kHz) | 1981.17 | 1617.48 | 2462.70 |
+| Low-range null (kHz) | 247.768 | 202.371 | 307.982 |
+| Null ratio (7.96 to 8.04) | 7.9961 | 7.9927 | 7.9962 |
 | Plate capacitance spread (fF, at most 2) | 0.052 | 0.052 | 0.052 |
 
 DRC has no violation in the kit's KLayout deck, LVS matches 174 devices and
 13 ports, the extracted wiring is 4259 fF and the area is 0.293 mm²
-(the same run). The core_null operating point converges only by ngspice's transient
-fallback. Mismatch is not simulated on the drawn core.
+(the same run). The null bench's operating points converge through gmin
+stepping from the initial conditions on vc and the holds. Mismatch is not
+simulated on the drawn core.
 
 ## Use
 
     make run     # the whole oscillator at tt in both ranges: frequencies, range ratio and power
     make test    # everything CI runs: the measurement tests and the sign-off run
     make layout  # build/funtick_core.gds (needs gdstk from PyPI); make doc/layout.png redraws the picture
-    make long    # the drift, start-up and step runs that CI cuts, run whole (about ten single-core hours)
+    make long    # the start-up and step runs that CI cuts, run whole (about ten single-core hours)
+    make drift_loop  # the closed-loop drift at the 24 points of the drift rows (about an hour of CPU a run)
 
 The project needs `signoff`, the sign-off command installed on the design
 machines (with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`). `make test`
@@ -176,7 +183,9 @@ away (2 % for the bias current) is charged its whole length.
 | Bench | Figures | Method |
 |---|---|---|
 | lock | f_high_khz, f_low_khz, range_ratio, power_uw, scatter_high_pct, scatter_low_pct | both ranges, 60 us and 250 us; mean over the last 16 locked cycles, refused unless the 16 before agree within 0.1 %; the period scatter about a five-period moving average |
-| drift | drift_pct | the row's supply and temperature, then 1.2 V and 27 °C in the same deck |
+| drift | f_point_khz, f_reference_khz, drift_pct | the detector's null at the row's supply and temperature, then at 1.2 V and 27 °C on the same process corner in the same deck |
+| null | f_null_high_khz, f_null_low_khz, null_ratio | the detector's null in both ranges at the corner's supply and temperature; goals hold it within 0.1 % of the lock at each corner |
+| drift_loop (outside CI) | f_point_khz, f_reference_khz, drift_pct | the closed loop from near-lock states that searches on a VCO copy find, 60 us and 250 us a run |
 | startup | time_us | 10 us supply ramp and enable rising, high range |
 | startup_low | time_us | 10 us supply ramp in the low range |
 | step | settle_cycles, excursion_pct | 5.0 ± 0.25 % step calibrated on a free-running VCO copy, injected at ictl through 10 MΩ |
@@ -186,25 +195,54 @@ away (2 % for the bias current) is charged its whole length.
 | leakage | vc_vr_pct and the other held nodes | the core with its switches in their lock states and every held node at its lock voltage; off-state currents as shares of F |
 | soc_start | time_us, peak_khz | the integrator's start: 10 us ramp through a 10 Ω regulator output, tie cells and buffers on the pins, a kit flip-flop on clk, no initial conditions |
 | review_duty, review_switch, rref_tc, ota_op, ota_range, vco_tune, phases_timing | see the design review | block decks for the review's cases; `python3 tools/crossings.py` runs them once at the crossings of the specification's ranges and writes `doc/crossings.rst` |
-| core_null (funtick_core.toml) | f_null_high_khz, f_null_low_khz, null_ratio, plate_spread_ff | extracted core, loop open, phases through transistor inverters; in each range one run at the nominal frequency and one at the frequency it predicts, the null between them with 1/hold2_c taken as linear in frequency; the plate spread from the extracted netlist |
+| core_null (funtick_core.toml) | f_null_high_khz, f_null_low_khz, null_ratio, plate_spread_ff | the null bench on the drawn core's configuration; the plate spread from the extracted netlist |
+
+The frequency detector is the bias, the extracted core and the phase
+generator, clocked by a pulse source with 1 ns edges through a kit buffer
+(sg13g2_buf_1) and loaded as the clk pin is. vctl is held at 0.55 V by a bench
+source, whose current is the OTA's output current, and zout sits at vctl, so
+R_Z carries none. The null is the clock frequency at which that current
+averages zero over whole cycles (`bench/detector.inc`,
+`bench/null_search.inc`). Each null is found in seven clock cycles:
+
+1. An operating point gives V_R, R_REF at 1.2 uA and a slice capacitor, and
+   the first frequency is 1/(k·N·R_REF·C_slice), with k taken from tt.
+2. Three cycles at that frequency, from vc and the holds near their fixed
+   point, give the fixed points of vc, hold2_c and hold2_r from their three
+   samples at mid-reset and their two poles, which are the same at every
+   corner.
+3. Two trials of two cycles start from those fixed points, scaled to each
+   trial's period, one at the first frequency and one where hold2_c over
+   hold2_r puts the null. The OTA's current is averaged over each trial's
+   second cycle.
+4. A secant in the period gives the null.
+
+Over the lock voltages of the drift points the null moves by less than
+0.05 % with vctl (design notes).
 
 ### CPU time
 
 The table below is `python3 tools/run_times.py` on the clean-clone run named
 above. Each run is one single-threaded ngspice process. The tool takes a run's
 span from its deck to its last written file, so runs cut at their time limit
-show only their start, and runs that shared a core count twice. The drift,
+show only their start, and runs that shared a core count twice. The
 start-up, step and soc_start runs are cut at 12 s, which the tool's patience
-makes 36 s.
+makes 36 s. CI has not run the drift, null and core_null rows on the null
+bench yet: they come from the same tool on the folders of `signoff sim
+signoff/funtick.toml drift -j 2`, `signoff sim signoff/funtick.toml null
+--corner tt,slow_cold,fast_hot -j 2` and `signoff sim
+signoff/funtick_core.toml core_null` at each corner (1875 CPU s by `time`
+for the 24 drift runs).
 
 | Bench | Runs | One run at tt (s) | All runs (s) |
 |---|---|---|---|
 | bias_start | 3 | 10 | 31 |
-| drift | 24 | 7 | 174 |
+| drift | 24 | 61 | 1902 |
 | leakage | 6 | 5 | 22 |
 | lock | 3 | 1352 | 4245 |
 | mirror_ratio | 3 | 0 | 1 |
 | mismatch | 200 | 7 | 1575 |
+| null | 3 | 65 | 224 |
 | ota_assist | 3 | 1 | 4 |
 | ota_op | 6 | 1 | 32 |
 | ota_range | 6 | 1 | 7 |
@@ -217,7 +255,7 @@ makes 36 s.
 | startup_low | 3 | 1 | 4 |
 | step | 6 | 4 | 27 |
 | vco_tune | 6 | 125 | 785 |
-| core_null (funtick_core.toml) | 3 | 853 | 2285 |
+| core_null (funtick_core.toml) | 3 | 70 | 224 |
 
 The whole `.ci/run` of 07:00 took 26 minutes 0 s on eight cores, while one
 lock run outside CI shared them, and 145 single-core minutes by `time`
@@ -225,6 +263,9 @@ lock run outside CI shared them, and 145 single-core minutes by `time`
 the day took 21 minutes 45 s on six cores (125 single-core minutes) and
 23 minutes 47 s on eight (144). The aims are 30 minutes on eight cores and
 200 single-core minutes. Both configurations run side by side, and the three lock runs,
-about 23 minutes each, set its length. The whole runs that CI cuts need, at
-tt: about 60 CPU minutes a step run, 45 a start-up run (both cases) and 60
-a high-range drift run with its near-lock searches.
+about 23 minutes each, set its length. With the null bench in place of the
+cut drift runs and the old core_null, the same run would take about 143
+single-core minutes (an estimate from the rows above, not measured). The
+whole runs that CI cuts need, at tt: about 60 CPU minutes a step run and 45
+a start-up run (both cases). A closed-loop drift run (`make drift_loop`)
+needs about 60.
