@@ -1,6 +1,7 @@
 Funtick drift at one supply and temperature against 1.2 V and 27 C, from the detector's null
 .include "$ROOT/bench/detector.inc"
 .include "$ROOT/bench/accuracy.inc"
+.param low_range=0
 .csparam vdd_cs={vdd} range_cs={low_range}
 
 .control
