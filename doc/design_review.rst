@@ -177,6 +177,9 @@ Second review
 Review of the first cut
 -----------------------
 
+Rows P1 and P2 were found in the project's own later runs and were worked in
+the same way.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 36 8 28 24
@@ -265,7 +268,7 @@ Review of the first cut
        iterations, and the lock runs start from each corner's own near-lock
        state; drift, start-up and step runs are cut in CI and run whole by
        ``make long``.
-   * - 22
+   * - P1
      - The loop rang for about 60 cycles after lock (50 % undershoot at tt)
        and swung from -63 % to +118 % at fast_hot, because the crossover sat
        near F/30.
@@ -276,9 +279,9 @@ Review of the first cut
      - ``frequency_corners`` and ``range_ratio`` through the lock bench's
        0.1 % lock check at every corner; ``settle_high``,
        ``settle_low``, ``excursion_high`` and ``excursion_low``.
-   * - 23
+   * - P2
      - With the assist feeding C_OUT alone (the fix of row 17) and C_OUT at
-       40 pF (row 22), the start-up at tt on the extracted core slewed
+       40 pF (row P1), the start-up at tt on the extracted core slewed
        through the VCO's floor region for 55 us, then peaked at 5696 kHz and
        rang between 1.2 and 2.8 MHz, never within 1 % by 150 us. A
        slew-limited loop whose drive has no zero rings with the vc pole's
