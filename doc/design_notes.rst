@@ -656,7 +656,18 @@ The integrator's bench stops in the kit flip-flop.
    and the assist at vctl, and the trapezoidal rule at 2 ns, the whole tt
    run stopped at 12.52 us, just after the regulator's ramp, with "trouble
    with node vdd" (``signoff sim build/long.toml soc_start --corner tt``).
-   The cause is not found and the row stays open.
+
+   A copy of the kit's PSP library that reports every evaluation with a
+   terminal outside ±1.5 V or a residual that is not finite showed where
+   that stop starts. In a 0.65 ns step across a rising clk edge the first
+   Newton iterate put clk at 1.95 V with vdd at 1.20 V, the flip-flop's
+   clkneg at -1.62 V, and the next iterations drove its latch nodes to
+   200 V and then to NaN, which every shorter retry inherits. Three earlier
+   edges sent iterates in the flip-flop and the phase generator to 10 to
+   36 V, and those steps recovered. Removing the VCO's and the bias's stack
+   nodes moved the stop to 16.73 us at a later edge, and a weaker clk driver
+   left it at 12.52 us (the recorded attempts for startup_integrated). The
+   row stays open.
 
 The low-range start-up's reference run did not lock.
    startup_low took its final frequency from a second run that started near
@@ -679,9 +690,29 @@ The disabled circuit has no operating point at slow_cold.
    converged only through the transient fallback, and the bias and the
    phase generator directly. With every current source off, nodes between
    off devices carry almost no current at -40 C, which leaves Newton's
-   matrix nearly singular. The enable case now starts from rest: the
-   supply ramps with enable low, and enable rises at 30 us. The time is
-   counted from enable rising.
+   matrix nearly singular. The enable case then started from rest, with
+   the supply ramped under enable low and enable rising at 30 us.
+
+   Test copies of the whole circuit's disabled operating point at slow_cold
+   (``op`` alone, not kept) traced the nodes. With the VCO taken out the
+   operating point converged through gmin stepping. While disabled, the
+   VCO's starved stages drive nothing, so ring1 to ring4 and every stage's
+   starving nodes (sp0 to sp4, sn0 to sn4) float between off devices. A
+   1 GΩ tie to vss on the ring outputs, or on the starving nodes alone, made
+   the operating point converge at reltol 1e-3, and the NMOS starving nodes
+   sn0, sn2 and sn4 were the ones that mattered. Seven minimum clamps (every
+   sn node to vss, sp0 and sp2 to vdd) rest the ring at alternate rails
+   and converge at reltol 1e-3 without moving the tuning curve (vco_tune at
+   fast_hot, high range: floor 0.2064 against 0.2057). At the whole-circuit
+   reltol of 1e-4 the operating point still failed until the phase
+   generator's stack nodes were tied as well (clkb_x and rsbb_x between
+   two off NMOS, sh_x, tk_x and shbb_x between two off PMOS, and the delay
+   nodes), and no smaller group of them was enough. The VCO's reference
+   stack as one device did not help either. Clamping some twenty nodes for
+   the sake of one operating point was not done, and the cells are
+   unchanged. The enable case now ramps the supply in 1 us with enable
+   low, and enable rises at 2 us, which leaves 2 us of the run before the
+   figure's start instead of 30 us. The time is counted from enable rising.
 
 Layout
 ------
