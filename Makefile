@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/funtick.toml
 
-.PHONY: run test unit signoff long tables cases clean layout
+.PHONY: run test unit signoff long startup-corners tables cases clean layout
 
 # whole oscillator at tt, both ranges
 run:
@@ -22,11 +22,16 @@ signoff: layout
 	cat build/funtick_core.log; \
 	test $$whole -eq 0 && test $$drawn -eq 0
 
-# the whole-circuit runs that CI cuts at 12 s, run whole; about ten
+# the whole-circuit runs that CI cuts at 12 s (drift and step), run whole; about ten
 # single-core hours, outside CI; its figures go into the README with the run named
 long: layout
 	sed 's/^minutes = .*/minutes = 90/' $(CONFIG) > build/long.toml
 	signoff run build/long.toml
+
+# the start-up rows that CI judges at tt alone, at the other corners; about 37 CPU
+# minutes, outside CI, and its figures go into the README with the run named
+startup-corners: layout
+	signoff sim $(CONFIG) startup_low soc_start --corner slow_cold,fast_hot -j 2
 
 # generated inputs, committed with their generators
 tables:
