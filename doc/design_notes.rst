@@ -680,6 +680,20 @@ The low-range start-up's reference run did not lock.
    the final frequency, as in the high range, and the preset run and its
    switches are gone.
 
+Start-up runs stopped by a lock check at one pause.
+   The start-up benches now run in segments and stop once their last two
+   windows of 16 cycles agree within 0.1 %, so that a run ends when its
+   figure is decided. In the enable case at tt the loop still rings by
+   about ±0.25 % with a period near 30 us when the windows first come
+   close: their difference went from +0.224 % at 76.6 us to -0.146 % at
+   78.6 us while the window means spanned 1972.5 to 1982.5 kHz
+   (``signoff sim signoff/funtick.toml startup --corner tt``, the deck's
+   printed tail_first, tail_middle and tail_last). A pause that falls where
+   the ring turns would pass the check, and the final frequency could then
+   be 0.25 % off. The check must now hold at two pauses in a row, 2 us
+   apart in the high range and 16 us in the low range (about 4 cycles in
+   both), which costs one segment more.
+
 The disabled circuit has no operating point at slow_cold.
    The enable case of the start-up bench computed an operating point with
    the supply up and enable low. At slow_cold that operating point failed

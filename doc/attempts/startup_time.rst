@@ -84,3 +84,14 @@ design, not on the simulator.
      - met: 66.51 us (ramp case) and 56.35 us (enable case) at tt, peak
        3829 kHz; 80.74 us and 69.27 us at slow_cold, peak 3589 kHz;
        65.94 us and 59.71 us at fast_hot, peak 4378 kHz
+   * - 10
+     - the bench as CI runs it: each case in 2 us segments, stopped once
+       its last two windows of 16 cycles agree within 0.1 % at two pauses
+       in a row, with the final frequency from the last window; the enable
+       case ramps the supply in 1 us with enable low and raises enable at
+       2 us (``signoff sim signoff/funtick.toml startup --corner CORNER``,
+       commit d4f8e81)
+     - met: 66.01 us (ramp case) and 57.91 us (enable case) at tt, peaks
+       3829 and 3844 kHz, 1911 CPU s; 80.74 us and 71.61 us at slow_cold,
+       peaks 3589 and 3580 kHz, 1799 CPU s; 65.53 us and 63.03 us at
+       fast_hot, peaks 4378 and 4433 kHz, 2195 CPU s
