@@ -67,20 +67,24 @@ with its reason.
 | Mismatch error, 3σ (%) | ±1.5 | met in both ranges (100 samples each) | -1.185 to +0.926 over both ranges (100 samples each) | | |
 | OTA offset σ (mV, stretch) | at most 1 | 0.63 high range, 0.88 low range | 0.631 high range, 0.878 low range | | |
 | Drift, both ranges | ±1.5 % | cut | cut; outside CI high range -0.268 % (-40 °C, 1.32 V) and -0.304 % (-40 °C, 1.08 V), other points not run | cut | cut |
-| Start-up, high range (ramp and enable cases) | at most 100 us | cut | cut; outside CI 66.51 and 56.35 us, peak 3829 kHz | cut; outside CI 80.74 and 69.27 us, peak 3589 kHz | cut; outside CI 65.94 and 59.71 us, peak 4378 kHz |
-| Integrator's start-up | at most 100 us | cut | cut; outside CI the run stopped at 12.52 us | cut | cut |
-| Start-up, low range | at most 800 us | 429.75 us (outside CI, C_OUT at 20 pF) | cut; outside CI 220.04 us, peak 317.3 kHz | cut | cut |
+| Start-up, high range (ramp and enable cases) | at most 100 us | cut | 66.01 and 57.91 us, peaks 3829 and 3844 kHz | 80.74 and 71.61 us, peaks 3589 and 3580 kHz | 65.53 and 63.03 us, peaks 4378 and 4433 kHz |
+| Integrator's start-up | at most 100 us | cut | not measured, the run stops at 12.52 us | not measured, the run stops at 37.86 us | not measured, the run stops at 49.30 us |
+| Start-up, low range | at most 800 us | 429.75 us (outside CI, C_OUT at 20 pF) | 220.04 us, peak 317.3 kHz | 322.29 us, peak 314.5 kHz | 142.11 us, peak 338.6 kHz |
 | Step, both ranges | at most 60 cycles, at most 30 % | cut | cut; outside CI 50 cycles and 17.8 % (high range), 30 cycles and 0.003 % (low range) | cut | cut |
 
 Figures marked "outside CI" come from whole runs of the same benches with
 `signoff sim build/long.toml BENCH --corner CORNER`, the configuration that
-`make long` writes. The high-range start-up figures are from commit fee24ab, the core with
-its lift node and shielded routing and the first VCO; the low-range start-up
-figure is from the ramp case of a run at commit 4daf5e7 (the same core, with
-the bench's later-removed reference run), read by the present post script. The
-step figures are from the core before those two changes (commit b83d18d),
-and the step bench was not rerun after them. The drift figures are from
-that core too, with the drift deck of commit 857fe80.
+`make long` writes. The step figures are from the core before its lift node
+and shielded routing (commit b83d18d), and the step bench was not rerun
+after them. The drift figures are from that core too, with the drift deck
+of commit 857fe80.
+
+The start-up rows are no longer cut, and their figures above come from
+`signoff sim signoff/funtick.toml BENCH --corner CORNER` on the
+configuration that CI runs, not yet from a clean-clone CI run: startup and
+soc_start at commit d4f8e81, startup_low at commit 27b927a. CI judges
+startup_low and soc_start at tt alone, and `make startup-corners` runs them
+at slow_cold and fast_hot.
 
 The mismatch rows run on the OTA and branch-mirror schematics (the drawn core
 is not simulated with mismatch). The extracted core locks 0.8 % lower than
@@ -136,7 +140,8 @@ fallback. Mismatch is not simulated on the drawn core.
     make run     # the whole oscillator at tt in both ranges: frequencies, range ratio and power
     make test    # everything CI runs: the measurement tests and the sign-off run
     make layout  # build/funtick_core.gds (needs gdstk from PyPI); make doc/layout.png redraws the picture
-    make long    # the drift, start-up and step runs that CI cuts, run whole (about ten single-core hours)
+    make long    # the sign-off run with the drift and step runs that CI cuts run whole (about ten single-core hours)
+    make startup-corners  # startup_low and soc_start at slow_cold and fast_hot, which CI runs at tt alone
 
 The project needs `signoff`, the sign-off command installed on the design
 machines (with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`). `make test`
@@ -169,16 +174,19 @@ largest step of 2 ns in the high range and 8 ns in the low range, the cure
 for the runs that stopped (design notes). The lock runs start from each
 corner's own near-lock state (`bench/lock_point.inc`). Final values are always taken from
 cycles or runs that the judged figure does not include. The start-up benches
-take their final frequency from a separate run at the same corner that starts
-near lock with the bias running, and a start-up run that ends more than 1 %
-away (2 % for the bias current) is charged its whole length.
+run in segments (2 us in the high range, 16 us in the low range) and stop
+once the mean frequency of the last 16 cycles agrees within 0.1 % with that
+of the 16 before, at two pauses in a row. The last 16 cycles give the final
+frequency, and the start-up time is judged on the cycles before them. A run
+that never shows lock, or never comes within 1 % of its final frequency
+(2 % of the final current for the bias), is charged its whole length.
 
 | Bench | Figures | Method |
 |---|---|---|
 | lock | f_high_khz, f_low_khz, range_ratio, power_uw, scatter_high_pct, scatter_low_pct | both ranges, 60 us and 250 us; mean over the last 16 locked cycles, refused unless the 16 before agree within 0.1 %; the period scatter about a five-period moving average |
 | drift | drift_pct | the row's supply and temperature, then 1.2 V and 27 °C in the same deck |
-| startup | time_us | 10 us supply ramp and enable rising, high range |
-| startup_low | time_us | 10 us supply ramp in the low range |
+| startup | time_us, final_khz, peak_khz | high range: a 10 us supply ramp with enable tied to the supply, and enable rising at 2 us after a 1 us ramp with enable low (time from enable); at most 150 us each |
+| startup_low | time_us, final_khz, peak_khz | 10 us supply ramp in the low range; at most 960 us |
 | step | settle_cycles, excursion_pct | 5.0 ± 0.25 % step calibrated on a free-running VCO copy, injected at ictl through 10 MΩ |
 | bias_start | settle_us | 1 ms supply ramp and enable rising |
 | mismatch | error_pct, offset_mv | fixed-seed operating points of the OTA and the branch mirror; a bench feedback source from the OTA's output current to its input finds the offset |
@@ -193,9 +201,9 @@ away (2 % for the bias current) is charged its whole length.
 The table below is `python3 tools/run_times.py` on the clean-clone run named
 above. Each run is one single-threaded ngspice process. The tool takes a run's
 span from its deck to its last written file, so runs cut at their time limit
-show only their start, and runs that shared a core count twice. The drift,
-start-up, step and soc_start runs are cut at 12 s, which the tool's patience
-makes 36 s.
+show only their start, and runs that shared a core count twice. In that run
+the drift, start-up, step and soc_start runs were cut at 12 s, which the
+tool's patience makes 36 s.
 
 | Bench | Runs | One run at tt (s) | All runs (s) |
 |---|---|---|---|
@@ -219,12 +227,39 @@ makes 36 s.
 | vco_tune | 6 | 125 | 785 |
 | core_null (funtick_core.toml) | 3 | 853 | 2285 |
 
+The start-up runs are no longer cut. The table below gives their user CPU
+time (`/usr/bin/time` around `signoff sim signoff/funtick.toml BENCH --corner
+CORNER`, one ngspice process each, at the commits named under Results) and
+the simulated time at which each run ended.
+
+| Bench | Corner | CPU (s) | Run ended (us) |
+|---|---|---|---|
+| startup | tt | 1911 | 99 (ramp case), 93 (enable case) |
+| startup | slow_cold | 1799 | 119, 111 |
+| startup | fast_hot | 2195 | 97, 95 |
+| startup_low | tt | 715 | 376 |
+| startup_low | slow_cold | 794 | 504 |
+| startup_low | fast_hot | 562 | 312 |
+| soc_start | tt | 47 | 12.52, stopped |
+| soc_start | slow_cold | 193 | 37.86, stopped |
+| soc_start | fast_hot | 643 | 49.30, stopped |
+
+CI runs startup at the three corners and startup_low and soc_start at tt,
+about 111 CPU minutes, and `make startup-corners` takes the other 37. A
+high-range start-up microsecond costs 7.8 s (slow_cold) to 11.4 s
+(fast_hot) at the present accuracy, and each case runs 30 to 40 us past
+its start-up time while the loop's ringing decays to the 0.1 % lock check.
+The three start-up runs therefore take about 98 CPU minutes, where about
+30 are available to them within the 200-minute aim, and with them the whole
+CI run comes to about 255 single-core minutes.
+
 The whole `.ci/run` of 07:00 took 26 minutes 0 s on eight cores, while one
 lock run outside CI shared them, and 145 single-core minutes by `time`
 (user time of every process it started). The earlier clean-clone runs of
 the day took 21 minutes 45 s on six cores (125 single-core minutes) and
 23 minutes 47 s on eight (144). The aims are 30 minutes on eight cores and
 200 single-core minutes. Both configurations run side by side, and the three lock runs,
-about 23 minutes each, set its length. The whole runs that CI cuts need, at
-tt: about 60 CPU minutes a step run, 45 a start-up run (both cases) and 60
-a high-range drift run with its near-lock searches.
+about 23 minutes each, set its length in that run. The start-up run at
+fast_hot, 37 minutes on one core, will now set it. The whole runs that CI
+cuts need, at tt: about 60 CPU minutes a step run and 60 a high-range
+drift run with its near-lock searches.
