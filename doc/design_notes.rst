@@ -716,9 +716,12 @@ The disabled circuit has no operating point at slow_cold.
    the operating point converge at reltol 1e-3, and the NMOS starving nodes
    sn0, sn2 and sn4 were the ones that mattered. Seven minimum clamps (every
    sn node to vss, sp0 and sp2 to vdd) rest the ring at alternate rails
-   and converge at reltol 1e-3 without moving the tuning curve (vco_tune at
-   fast_hot, high range: floor 0.2064 against 0.2057). At the whole-circuit
-   reltol of 1e-4 the operating point still failed until the phase
+   and converge at reltol 1e-3 without moving the tuning curve (vco_tune on
+   a test copy of the VCO, fast_hot, high range: floor 0.2064 against
+   0.2057, 95 and 89 CPU s). Four clamps on ring1 to ring4 instead lowered
+   every tuning point by 1.55 %, because their junctions load the ring
+   (floor 0.2025). At the whole-circuit reltol of 1e-4 the operating point
+   still failed until the phase
    generator's stack nodes were tied as well (clkb_x and rsbb_x between
    two off NMOS, sh_x, tk_x and shbb_x between two off PMOS, and the delay
    nodes), and no smaller group of them was enough. The VCO's reference
