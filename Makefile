@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/funtick.toml
 JOBS ?= 2
 
-.PHONY: run test unit signoff corners long drift_loop tables cases clean layout setup
+.PHONY: run test unit signoff corners long drift_loop startup-corners tables cases clean layout setup
 
 # whole oscillator at tt, both ranges
 run: layout
@@ -33,7 +33,7 @@ corners: layout
 	  done; \
 	done
 
-# the whole-circuit runs that CI cuts at 12 s, run whole; about ten
+# the whole-circuit runs that CI cuts at 12 s (step), run whole; about ten
 # single-core hours, outside CI; its figures go into the README with the run named
 long: layout
 	sed 's/^minutes = .*/minutes = 90/' $(CONFIG) > build/long.toml
@@ -43,6 +43,11 @@ long: layout
 # CPU a run (24 runs), outside CI
 drift_loop: layout
 	signoff sim $(CONFIG) drift_loop -j $(JOBS) --corner tt,slow_cold,fast_hot --at temp=-40,85 --at vdd=1.08,1.32 --at low_range=0,1
+
+# the start-up rows that CI judges at tt alone, at the other corners; about 37 CPU
+# minutes, outside CI, and its figures go into the README with the run named
+startup-corners: layout
+	signoff sim $(CONFIG) startup_low soc_start --corner slow_cold,fast_hot -j 2
 
 # generated inputs, committed with their generators
 tables:
