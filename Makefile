@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/funtick.toml
 JOBS ?= 2
 
-.PHONY: run test unit signoff corners long drift_loop startup-corners tables cases clean layout setup
+.PHONY: run test unit signoff corners long drift_loop startup-corners tables cases clean layout setup box
 
 # whole oscillator at tt, both ranges
 run: layout
@@ -48,6 +48,12 @@ drift_loop: layout
 # minutes, outside CI, and its figures go into the README with the run named
 startup-corners: layout
 	signoff sim $(CONFIG) startup_low soc_start --corner slow_cold,fast_hot -j 2
+
+# the step bench at the box points where the loop gain is highest and lowest (ff at 85 C and
+# 1.08 V, ss at -40 C and 1.32 V), both ranges, outside CI; its figures go into the README with
+# the run named
+box: layout
+	signoff sim tools/box.toml step --corner ff_hot_low,ss_cold_high -j 4 --out build/box
 
 # generated inputs, committed with their generators
 tables:

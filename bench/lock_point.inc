@@ -14,3 +14,7 @@
 + : (corner == 1 ? 0.0193 : (corner == 2 ? 0.0159 : 0.0145)))}
 .param vctl_lock={low_range > 0.5 ? (corner == 1 ? 0.5145 : (corner == 2 ? 0.5761 : 0.5216))
 + : (corner == 1 ? 0.5159 : (corner == 2 ? 0.5996 : 0.5225))}
+* locked frequencies at each corner (lock bench, clean-clone run of 2026-12-24 at 07:00), the
+* target of the step bench's free-running vco copy
+.param f_high={corner == 1 ? 1617.32k : (corner == 2 ? 2462.45k : 1981.06k)}
+.param f_low={corner == 1 ? 202.334k : (corner == 2 ? 307.914k : 247.732k)}

@@ -1,72 +1,242 @@
 Funtick loop step response, calibrated on a free-running VCO copy
 .include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 .include "$ROOT/cells/funtick.spice"
-.include "$ROOT/bench/harness.inc"
-.include "$ROOT/bench/near_lock.inc"
 .include "$ROOT/bench/accuracy.inc"
 .include "$ROOT/bench/lock_point.inc"
-* injection base at ictl's own voltage at lock (lock runs at each corner), so that no current
-* flows into the ring's control node before the step
-.param v_ictl={low_range > 0.5 ? (vdd < 1.14 ? 0.226 : (vdd > 1.26 ? 0.039 : 0.125))
-+ : (vdd < 1.14 ? 0.278 : (vdd > 1.26 ? 0.118 : 0.191))}
-.param cycle={1/(1.5meg/(1+7*low_range))}
-.param t_step={64*cycle} t_stop={t_step+95*cycle}
-.csparam cycle_cs={cycle} t_step_cs={t_step} t_stop_cs={t_stop} vdd_cs={vdd} low_cs={low_range}
+
+* stage 0 is the vco copy alone and stage 1 the loop; alterparam and reset switch between them
+.param stage=0 ictl_found=0.2
+.csparam vdd_cs={vdd} low_cs={low_range} f_lock_cs={low_range > 0.5 ? f_low : f_high}
+.csparam vctl_start_cs={vctl_lock}
 
 vsupply vdd 0 dc {vdd}
 renable vdd enable 1k
+vbase inject_base 0 dc {ictl_found}
 
-* copy of the vco with its own phase generator and pin load
-xcopy vdd 0 enable low_range vctl_copy clk_copy funtick_vco
-xcopy_phases vdd 0 enable low_range clk_copy sa_copy ra_copy sb_copy rb_copy tr_copy tf_copy funtick_phases
-xcopy_load clk_copy_buffered clk_copy vdd_load 0 sg13g2_inv_1
-ccopy_wire clk_copy 0 20f
-ikick_copy 0 xcopy.ring0 pulse(0 2u 1n 1n 1n 5n 1)
+.if (stage < 0.5)
+* copy with the clk load of the loop: the phase generator's clock input, one standard-cell
+* input and wire
+vcontrol vctl 0 dc {vctl_lock}
+xcopy vdd 0 enable low_range vctl clk funtick_vco
+xclkp vdd clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xclkn 0 clk 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xload clk_buffered clk vdd 0 sg13g2_inv_1
+cwire clk 0 20f
+vrange range_source 0 dc {vdd*low_range}
+rrange range_source low_range 1k
+ikick 0 xcopy.ring0 pulse(0 2u 1n 1n 1n 5n 1)
 
-* copy's vctl follows the loop, then is held from just before the step
-.model hold_switch sw vt=1 vh=0.1 ron=1k roff=1e15
-ecopy copy_follow 0 xdut.vctl 0 1
-shold copy_follow vctl_copy hold_control 0 hold_switch
-chold vctl_copy 0 100p
-vhold hold_control 0 pwl(0 2 {t_step-cycle} 2 {t_step-cycle+1n} 0)
+* the injection stays open while vctl is searched, and is closed at ictl's mean voltage
+vunit step_unit 0 dc 1
+einject inject inject_base step_unit 0 0
+rinject inject xcopy.ictl 1e15
+.else
+.include "$ROOT/bench/harness.inc"
+.include "$ROOT/bench/near_lock.inc"
 
-* current step into ictl through 10 Mohm, the same on the loop and the copy
-vunit step_unit 0 pwl(0 0 {t_step} 0 {t_step+10n} 1)
-vbase inject_base 0 dc {v_ictl}
-estep_loop inject_loop inject_base step_unit 0 0
-estep_copy inject_copy inject_base step_unit 0 0.025
-rinject_loop inject_loop xdut.xvco.ictl 10meg
-rinject_copy inject_copy xcopy.ictl 10meg
+* the step enters when the control block alters the source's gain
+vunit step_unit 0 dc 1
+einject inject inject_base step_unit 0 0
+rinject inject xdut.xvco.ictl 10meg
+.endif
 
 .control
 set num_threads=1
-save v(clk) v(clk_copy)
+
+* the box points of make box set box_point in the simulator's start-up file; each starts from
+* the near-lock state and targets the locked frequency of the corner that shares its process and
+* temperature (fast_hot for ff at 85 C, slow_cold for ss at -40 C), because the loop holds its
+* frequency over the supply
+if $?box_point
+  if vdd_cs < 1.14
+    alterparam corner=2
+  else
+    alterparam corner=1
+  end
+  reset
+end
+
+* every vector is made before the first analysis, so that it lives in the const plot through
+* the reset
 let half = vdd_cs/2
 let largest = edge_step + low_cs*(edge_step_low - edge_step)
+let cycle = 1/f_lock_cs
+let trial = 10*cycle
+let t_pause = 12*cycle
+let t_copy = 100*cycle
+let x0 = vctl_start_cs
+let x1 = vctl_start_cs
+let f0 = 0
+let f_now = 0
+let x_next = 0
+let from = 0
+let count = 0
+let done = 0
+let f_reference = 0
+let t_reference = 0
+let ictl_mean = 0
+let probe = 25m/(1 + 7*low_cs)
+let amplitude = 0
+let final = 0
+let spread = 0
+let inside = 0
+let t_step = 0
+let t_end = 0
+* at most 160 cycles to lock before the step (400 at the box points, which start further from
+* lock) and 64 after it
+let cycles_before = 160
+if $?box_point
+  let cycles_before = 400
+end
+let t_lock = cycles_before*cycle
+let t_stop = (cycles_before + 65)*cycle
 
-* calibration run: 25 mV (2.5 nA) on the copy alone, near the size of the step, because a
-* 0.1 V calibration scaled down moved the copy by 5.46 %
-let t_cal = t_step_cs + 16*cycle_cs
-tran 2n $&t_cal 0 $&largest
-let before = t_step_cs - 12*cycle_cs
-let after = t_step_cs + 4*cycle_cs
-meas tran b0 when v(clk_copy)=$&half rise=1 td=$&before
-meas tran b1 when v(clk_copy)=$&half rise=11 td=$&before
-meas tran a0 when v(clk_copy)=$&half rise=1 td=$&after
-meas tran a1 when v(clk_copy)=$&half rise=11 td=$&after
-let moved = (b1 - b0)/(a1 - a0) - 1
-let amplitude = 0.025*0.05/moved
-echo "calibration moved $&moved for 25 mV, step of $&amplitude V"
-* kept as text, because the stepped run's plot no longer holds the vector
-set step_volts = "$&amplitude"
+* secant search on the copy for the vctl of the locked frequency, in trials of ten cycles within
+* one transient that pauses after each; five periods from the third cycle of a trial count
+save v(clk) v(xcopy.ictl)
+stop when time > $&t_pause
+tran $&edge_step $&t_copy 0 $&largest
+while done < 1
+  let from = t_pause - 8*cycle
+  meas tran e0 when v(clk)=$&half rise=1 td=$&from
+  meas tran e1 when v(clk)=$&half rise=6 td=$&from
+  let f_now = 5/(e1 - e0)
+  if abs(f_now/f_lock_cs - 1) < 1e-3
+    let done = 1
+  end
+  if count > 5
+    let done = 1
+  end
+  if done < 1
+    * the first trial has no slope yet, so it takes 15 /V
+    let x_next = x1 + (f_lock_cs/f_now - 1)/15
+    if count > 0
+      let x_next = x1 + (f_lock_cs - f_now)*(x1 - x0)/(f_now - f0)
+    end
+    let x0 = x1
+    let f0 = f_now
+    let x1 = x_next
+    alter vcontrol dc=$&x1
+    let t_pause = t_pause + trial
+    delete all
+    stop when time > $&t_pause
+    resume
+  end
+  let count = count + 1
+end
+let f_reference = f_now
+let t_reference = from
+meas tran ictl_v avg v(xcopy.ictl) from=$&from to=$&t_pause
+let ictl_mean = ictl_v
+echo "copy: vctl $&x1 V for $&f_now Hz after $&count trials, ictl $&ictl_mean V"
 
-* stepped run: the calibrated step on both
-alter @estep_loop[gain] = amplitude
-alter @estep_copy[gain] = amplitude
-tran 2n $&t_stop_cs 0 $&largest
-wrdata step.txt v(clk) v(clk_copy)
-echo "step_volts = $step_volts"
-echo "step_time_s = $&t_step_cs"
-echo "step_stop_s = $&t_stop_cs"
+* a probe of about the step's size, since a 0.1 V probe scaled down moved the copy by 5.46 %
+alter vbase dc=$&ictl_mean
+alter rinject r=10meg
+alter einject gain=$&probe
+let t_pause = t_pause + trial
+delete all
+stop when time > $&t_pause
+resume
+let from = t_pause - 8*cycle
+meas tran e0 when v(clk)=$&half rise=1 td=$&from
+meas tran e1 when v(clk)=$&half rise=6 td=$&from
+let f_now = 5/(e1 - e0)
+let amplitude = probe*0.05/(f_now/f_reference - 1)
+echo "copy: the probe moved it to $&f_now Hz, step of $&amplitude V"
+
+* the calibrated step on the copy, for the post script's check
+alter einject gain=$&amplitude
+let t_pause = t_pause + trial
+delete all
+stop when time > $&t_pause
+resume
+wrdata copy.txt v(clk)
+echo "copy_reference_s = $&t_reference"
+let from = t_pause - 8*cycle
+echo "copy_step_s = $&from"
+echo "copy_stop_s = $&t_pause"
+
+* the loop from the near-lock state, with vctl and c_out at the copy's vctl, and no injected
+* current until the step
+alterparam stage=1
+alterparam ictl_found=$&ictl_mean
+alterparam vctl_lock=$&x1
+reset
+delete all
+save v(clk)
+
+* the step enters once the last 16 periods lie within 0.02 % of their mean in each group of
+* four, checked every four cycles from the 24th, or at the cycle limit
+let t_pause = 24*cycle
+let done = 0
+stop when time > $&t_pause
+tran $&edge_step $&t_stop 0 $&largest
+while done < 1
+  let from = t_pause - 17.5*cycle
+  meas tran e0 when v(clk)=$&half rise=1 td=$&from
+  meas tran e1 when v(clk)=$&half rise=17 td=$&from
+  let final = (e1 - e0)/16
+  let inside = 1
+  let count = 1
+  while count < 17
+    meas tran e1 when v(clk)=$&half rise=$&count td=$&from
+    let count = count + 4
+    meas tran e2 when v(clk)=$&half rise=$&count td=$&from
+    if abs((e2 - e1)/(4*final) - 1) > 2e-4
+      let inside = 0
+    end
+  end
+  if inside > 0
+    let done = 1
+  end
+  if t_pause > t_lock
+    let done = 1
+  end
+  if done < 1
+    let t_pause = t_pause + 4*cycle
+    delete all
+    stop when time > $&t_pause
+    resume
+  end
+end
+let t_step = t_pause
+
+* the calibrated step, then at most 64 cycles; the run ends when its last 16 periods lie within
+* 0.2 % of the final period, checked every four cycles from 32 cycles after the step
+alter einject gain=$&amplitude
+let t_pause = t_step + 32*cycle
+let done = 0
+while done < 1
+  delete all
+  stop when time > $&t_pause
+  resume
+  if t_pause > t_step + 64*cycle
+    let done = 1
+  else
+    let from = t_pause - 17.5*final
+    meas tran e0 when v(clk)=$&half rise=1 td=$&from
+    let inside = 1
+    let count = 2
+    while count < 18
+      meas tran e1 when v(clk)=$&half rise=$&count td=$&from
+      if abs((e1 - e0)/final - 1) > 2e-3
+        let inside = 0
+      end
+      let e0 = e1
+      let count = count + 1
+    end
+    if inside > 0
+      let done = 1
+    end
+    let t_pause = t_pause + 4*cycle
+  end
+end
+let t_end = time[length(time) - 1]
+wrdata step.txt v(clk)
+echo "step_volts = $&amplitude"
+echo "lock_hz = $&f_lock_cs"
+echo "step_time_s = $&t_step"
+echo "step_stop_s = $&t_end"
 .endc
 .end

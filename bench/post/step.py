@@ -2,33 +2,52 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
-from measure import (WaveformError, crossings, emit, excursion, log_value, periods, read_wrdata,  # noqa: E402
-                     run_path, settle_cycles, supply)
+from measure import WaveformError, clock_edges, emit, excursion, log_value, periods, settle_cycles, supply  # noqa: E402
 
+BAND = 0.002
+FINAL_CYCLES = 16
+LOCKED = 2e-4
+COPY_PERIODS = 5
+WINDOW = 64
 level = supply() / 2
-step = log_value("step_time_s")
-time, (clk, copy) = read_wrdata(run_path("step.txt"), 2, log_value("step_stop_s"))
-edges = crossings(time, clk, level)
-copy_edges = crossings(time, copy, level)
 
-# final: the 32 locked periods before the step
-before = [t for t in edges if t < step]
-if len(before) < 33:
-    raise WaveformError("fewer than 32 cycles before the step")
-final_period = (before[-1] - before[-33]) / 32
 
-# the copy shows what the calibrated step does to a free-running vco
-copy_before = [t for t in copy_edges if t < step][-11:]
-copy_after = [t for t in copy_edges if t > step][4:15]
-moved = (copy_before[-1] - copy_before[0]) / (copy_after[-1] - copy_after[0]) - 1
+def copy_frequency(edges, start):
+    window = [t for t in edges if t > start][:COPY_PERIODS + 1]
+    if len(window) < COPY_PERIODS + 1:
+        raise WaveformError(f"the copy has fewer than {COPY_PERIODS} periods after {start:.6g} s")
+    return COPY_PERIODS / (window[-1] - window[0])
+
+
+# the calibrated step on a free-running copy of the vco
+copy_edges = clock_edges("copy.txt", level, log_value("copy_stop_s"))
+reference = copy_frequency(copy_edges, log_value("copy_reference_s"))
+moved = copy_frequency(copy_edges, log_value("copy_step_s")) / reference - 1
 emit("step_pct", 100 * moved)
 if abs(moved - 0.05) > 0.0025:
     raise WaveformError(f"calibrated step moved the copy by {100 * moved:.3f} %, not 5.0 +- 0.25 %")
 
+# final: the 16 periods before the step, refused unless each four of them agree with it
+step = log_value("step_time_s")
+edges = clock_edges("step.txt", level, log_value("step_stop_s"))
+before = [t for t in edges if t < step][-FINAL_CYCLES - 1:]
+if len(before) < FINAL_CYCLES + 1:
+    raise WaveformError(f"fewer than {FINAL_CYCLES} cycles before the step")
+final_period = (before[-1] - before[0]) / FINAL_CYCLES
+spread = max(abs((before[k + 4] - before[k]) / (4 * final_period) - 1) for k in range(0, FINAL_CYCLES, 4))
+emit("lock_spread_pct", 100 * spread)
+if spread > LOCKED:
+    raise WaveformError(f"not locked before the step: four of its last {FINAL_CYCLES} periods differ from their mean by {100 * spread:.4f} %")
+emit("copy_offset_pct", 100 * (reference * final_period - 1))
+# printed, not judged: the lock bench's frequency at the corner, which the box points borrow
+emit("lock_offset_pct", 100 * (1 / (final_period * log_value("lock_hz")) - 1))
+
+# the deck ends the run early only once its last 16 periods lie in the band; a run still
+# outside the band at its end is charged every cycle after the step and one more
 after = [t for t in edges if t > step]
-if len(after) < 90:
-    raise WaveformError(f"{len(after)} cycles after the step, need 90")
 lengths = periods([before[-1]] + after)
-cycles = settle_cycles([before[-1]] + after, final_period, 0.002, step)
-emit("settle_cycles", len(lengths) if cycles is None else cycles)
+cycles = settle_cycles([before[-1]] + after, final_period, BAND, step)
+if len(lengths) < WINDOW and (cycles is None or cycles > len(lengths) - FINAL_CYCLES):
+    raise WaveformError(f"the run ended {len(lengths)} cycles after the step, before it had settled")
+emit("settle_cycles", len(lengths) + 1 if cycles is None else cycles)
 emit("excursion_pct", excursion([final_period / length - 1 for length in lengths], +1))
