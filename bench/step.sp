@@ -104,7 +104,7 @@ while done < 1
   if abs(f_now/f_lock_cs - 1) < 1e-3
     let done = 1
   end
-  if count > 5
+  if count > 9
     let done = 1
   end
   if done < 1
@@ -112,6 +112,20 @@ while done < 1
     let x_next = x1 + (f_lock_cs/f_now - 1)/15
     if count > 0
       let x_next = x1 + (f_lock_cs - f_now)*(x1 - x0)/(f_now - f0)
+    end
+    * each move at most 50 mV and vctl within 0.3 V and vdd - 0.3 V, so that a trial from far off
+    * (the box points) cannot send the copy below its floor, where the slope is lost
+    if x_next > x1 + 0.05
+      let x_next = x1 + 0.05
+    end
+    if x_next < x1 - 0.05
+      let x_next = x1 - 0.05
+    end
+    if x_next < 0.3
+      let x_next = 0.3
+    end
+    if x_next > vdd_cs - 0.3
+      let x_next = vdd_cs - 0.3
     end
     let x0 = x1
     let f0 = f_now
@@ -166,8 +180,9 @@ reset
 delete all
 save v(clk)
 
-* the step enters once the last 16 periods lie within 0.02 % of their mean in each group of
-* four, checked every four cycles from the 24th, or at the cycle limit
+* the step enters once the last 16 periods lie within 0.015 % of their mean in each group of
+* four, checked every four cycles from the 24th, or at the cycle limit; the post script refuses
+* more than 0.02 % on the 16 periods before the step, which may differ from these by an edge
 let t_pause = 24*cycle
 let done = 0
 stop when time > $&t_pause
@@ -183,7 +198,7 @@ while done < 1
     meas tran e1 when v(clk)=$&half rise=$&count td=$&from
     let count = count + 4
     meas tran e2 when v(clk)=$&half rise=$&count td=$&from
-    if abs((e2 - e1)/(4*final) - 1) > 2e-4
+    if abs((e2 - e1)/(4*final) - 1) > 1.5e-4
       let inside = 0
     end
   end

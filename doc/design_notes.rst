@@ -144,6 +144,30 @@ Start-up slewed through the VCO's floor and rang after lock.
    and a 2.5 us lag in the OTA's mirrors) reproduced these trends within
    25 us and was used to choose the variants; it is not kept.
 
+High-range step rang at fast_hot.
+   The step bench, run in CI at every corner for the first time (``signoff
+   sim signoff/funtick.toml step``, on the extracted core with R_Z of half
+   an R_REF and C_OUT of 40 pF), settled in 47 cycles (slow_cold), 48 (tt)
+   and more than 64 (fast_hot) in the high range, with first opposite
+   excursions of 11.9, 17.4 and 24.6 %; the low range settled in 32 to 42
+   cycles without an opposite excursion. A cycle model of the loop (vc pole
+   of 11 cycles, two cycles of sampling delay, a first-order lag in the OTA
+   and R_Z + 1/(s·C_OUT) behind it), fitted to those responses and to a
+   schematic copy with R_Z doubled, put the proportional gain at 0.93 to 1.0
+   at every corner and the OTA's lag at 4 cycles (slow_cold), 5 (tt) and 7
+   (fast_hot): the mirrors' poles at 50 nA do not follow F, so at the fast
+   corner they take a larger part of the cycle, and the zero that cancels
+   the vc pole leaves nothing to pay for them. More proportional gain (R_Z
+   up) damps the ring, and less integral gain (C_OUT up) damps it further
+   but slows the low range, whose loop is first order with the integral
+   gain as its speed. The runs of each variant are in the recorded attempts
+   for settle_high. R_Z is now 2/3 R_REF (one R_REF in parallel with two in
+   series) and C_OUT 22 units (44 pF), nine of them on lift. The high range
+   still takes 61 cycles at fast_hot, and the box point at ff, 85 °C and
+   1.08 V is slower still; the cure is an OTA whose mirrors are fast
+   against the cycle at every corner, which is not built yet. The cycle
+   model and its fits were scratch scripts and are not kept.
+
 VCO and phase generator
 -----------------------
 

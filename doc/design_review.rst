@@ -295,3 +295,74 @@ the same way.
      - ``startup_time`` (peak printed as ``peak_khz``) and ``startup_low``
        outside CI at tt, slow_cold and fast_hot (README); ``leakage_vc``,
        ``assist_current`` and the lock bench in CI.
+
+Review of the corners and drawn-core work
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - Drift, start-up, step and the integrator's start were cut at 12 s in
+       CI, so seven binding rows were judged at no corner; whole runs needed
+       about ten single-core hours.
+     - high
+     - One accuracy for every whole-circuit deck, chosen by its edge error
+       against a fine reference (``bench/accuracy.inc``: trtol 7 at reltol
+       1e-4). Drift from the null of the open frequency detector at each
+       point (``bench/drift.sp``), whose cycle map is iterated to its fixed
+       point. Start-up and step runs that end once their figure is decided,
+       with minutes only as runaway guards. The closed-loop drift kept as
+       ``make drift_loop``.
+     - The clean-clone CI report, with a figure for every binding row at
+       every corner it names, and the README's CPU table from that run.
+   * - 23
+     - The integrator's start-up deck stops at 12.5 us at tt.
+     - high
+     - The first runaway iterate traced to a step across a rising clk edge
+       into the kit flip-flop; three attempts recorded in
+       ``doc/attempts/startup_integrated.rst``.
+     - ``startup_integrated`` through soc_start at tt in CI and at the other
+       corners by ``make startup-corners``; the row stays in
+       ``signoff/pending`` with the time at which each run stops.
+   * - 24
+     - Stacks of short units where one device would do cost about 30 % of
+       the device evaluation.
+     - medium
+     - The VCO's reference and the bias start-up pull-up are single devices
+       again, after their currents were compared with the stacks at each
+       corner (design notes); stacks stay in the mirror, the OTA loads and
+       the drawn core, where matching or the drawing needs them.
+     - The README's CPU table and device count.
+   * - 25
+     - core_null drove the core with bench pulses and vctl at 0.6 V, and its
+       null lay 0.18 to 0.22 % above the closed-loop lock.
+     - medium
+     - The null bench: bias, extracted core and transistor phase generator
+       driven by a bench clock through kit cells, the OTA's output current
+       as the null, vctl at the point's lock voltage.
+     - The goals ``null_lock_high_*`` and ``null_lock_low_*`` of
+       ``signoff/funtick.toml`` at tt, slow_cold and fast_hot (within
+       ±0.1 %), and core_null in ``signoff/funtick_core.toml``.
+   * - 26
+     - ``make run`` failed on a fresh clone: no layout, and gdstk installed
+       only by CI.
+     - medium
+     - ``make run`` builds the layout; ``make setup`` installs what the
+       drawing needs.
+     - ``make run`` on a fresh clone, recorded in the README.
+   * - 27
+     - The high range settled in 75 cycles at fast_hot (limit 60).
+     - high
+     - The step bench runs at every corner in CI; it found the OTA's mirror
+       lag (about 7 cycles at fast_hot) beside the cancelled vc pole. R_Z is
+       now 2/3 R_REF and C_OUT 48 pF (design notes).
+     - ``settle_high``, ``settle_low``, ``excursion_high`` and
+       ``excursion_low`` at every corner in CI, and ``make box`` at ff,
+       85 °C, 1.08 V and ss, -40 °C, 1.32 V.

@@ -1,0 +1,52 @@
+settle_high
+===========
+
+The high range must settle within 0.2 % in at most 60 output cycles after a
+5 % step at every corner. Every run below is the step bench (``bench/step.sp``:
+the step calibrated on a free-running VCO copy, the loop stepped once its
+last 16 periods agree, at most 64 cycles after the step) with ``signoff sim
+signoff/funtick.toml step --corner CORNER --at low_range=N``, on the
+extracted core unless marked schematic (``--schematic``). "More than 64"
+means that the run reached its 64 cycles without settling. The box points are
+``make box`` (``tools/box.toml``): ff at 85 °C and 1.08 V, ss at -40 °C and
+1.32 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - High range, settle cycles and opposite excursion
+     - Low range, settle cycles
+   * - 0
+     - none: R_Z half an R_REF, C_OUT 20 units (40 pF), 8 on lift
+     - slow_cold 47 and 11.9 %, tt 48 and 17.4 %, fast_hot more than 64
+       and 24.6 %; the schematic core at fast_hot more than 64 and 20.0 %
+     - slow_cold 42, tt 32, fast_hot 34, no opposite excursion
+   * - 1
+     - R_Z one R_REF (the second copy removed), schematic core
+     - fast_hot 51 and 17.6 %, with a slow tail from the zero, now twice
+       the vc pole's time constant
+     - not run
+   * - 2
+     - R_Z 2/3 R_REF (one R_REF in parallel with two in series), C_OUT 24
+       units (48 pF), 10 on lift
+     - slow_cold 22 and 1.2 %, tt 34 and 6.3 %, fast_hot 58 and 12.8 %; box
+       point ff, 85 °C, 1.08 V 63 and 9.0 %
+     - slow_cold 56, tt 45; fast_hot stopped with "timestep too small" at
+       235.004 us (node enable named), the same on a rerun; box point ff,
+       85 °C, 1.08 V 62
+   * - 3
+     - R_Z 2/3 R_REF, C_OUT 22 units (44 pF), 9 on lift (the design now)
+     - slow_cold 29 and 4.2 %, fast_hot 61 and 17.2 %; tt and the CI
+       figures are in the README
+     - fast_hot 42; slow_cold SC_LOW
+
+The attempts were chosen with a cycle model of the loop fitted to attempt 0
+and attempt 1 (design notes, "High-range step rang at fast_hot"). It puts the
+OTA's mirror lag at about 7 cycles at fast_hot against 4 at slow_cold. R_Z
+buys damping and C_OUT trades it against the low range's speed, so no choice
+of the two passives meets both ranges at fast_hot and at the box point with
+margin. The remaining cure is an OTA whose mirror poles lie well above the
+crossover at every corner (smaller load and mirror devices at the same
+offset, or a current that follows F), which is not built yet.
