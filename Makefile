@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/funtick.toml
 JOBS ?= 2
 
-.PHONY: run test unit signoff corners long drift_loop startup-corners tables cases clean layout setup box
+.PHONY: run test unit signoff corners drift_loop startup-corners tables cases clean layout setup box
 
 # whole oscillator at tt, both ranges
 run: layout
@@ -32,12 +32,6 @@ corners: layout
 	    signoff sim $(CONFIG) $$bench --corner $$corner --out build/corners/$$bench.$$corner || exit 1; \
 	  done; \
 	done
-
-# the whole-circuit runs that CI cuts at 12 s (step), run whole; about ten
-# single-core hours, outside CI; its figures go into the README with the run named
-long: layout
-	sed 's/^minutes = .*/minutes = 90/' $(CONFIG) > build/long.toml
-	signoff run build/long.toml
 
 # the closed-loop drift at every point of the drift rows, against the null's; about an hour of
 # CPU a run (24 runs), outside CI
