@@ -180,9 +180,9 @@ reset
 delete all
 save v(clk)
 
-* the step enters once the last 16 periods lie within 0.015 % of their mean in each group of
-* four, checked every four cycles from the 24th, or at the cycle limit; the post script refuses
-* more than 0.02 % on the 16 periods before the step, which may differ from these by an edge
+* the step enters once the last 16 periods lie within 0.02 % of their mean in each group of
+* four, checked every four cycles from the 24th, or at the cycle limit; the post script checks
+* the same 16 periods, the first after 17.5 nominal cycles before the pause
 let t_pause = 24*cycle
 let done = 0
 stop when time > $&t_pause
@@ -198,7 +198,7 @@ while done < 1
     meas tran e1 when v(clk)=$&half rise=$&count td=$&from
     let count = count + 4
     meas tran e2 when v(clk)=$&half rise=$&count td=$&from
-    if abs((e2 - e1)/(4*final) - 1) > 1.5e-4
+    if abs((e2 - e1)/(4*final) - 1) > 2e-4
       let inside = 0
     end
   end

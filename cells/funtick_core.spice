@@ -38,23 +38,18 @@ xslice7 vc plate7 share_b reset_b vss slice
 xholdc vc hold2_c track transfer vss sample_hold
 xholdr vr hold2_r track transfer vss sample_hold
 
-* ota into r_z and c_out, built of the same resistor and capacitor kinds as r_ref and c_in+, so
-* that the zero keeps its place against the vc pole at every corner
+* ota into r_z and c_out; r_z*c_out = r_ref*c_in+, which puts the zero on the vc pole
 * the start-up assist drives vctl too, so that its step across r_z leads its ramp on c_out by the
 * vc pole and the acquisition does not ring; fed into c_out alone it rang for 60 us after lift
 xota vdd vss hold2_c hold2_r vctl vctl iota enable ota
 
-* r_z is one r_ref in parallel with two in series (2/3 r_ref) and c_out twenty-two units
-* (44 pF): the zero lies 1.5 times below the vc pole, so that its lead pays for the ota's mirror
-* lag (about 7 cycles at fast_hot), which left the high range ringing after a 5 % step with
-* half an r_ref on twenty units (24.6 % excursion, 65 cycles at fast_hot); the integral gain,
-* which sets the low range's settling, is 10/11 of that design's (design notes)
+* r_z is two r_ref in parallel and c_out twenty units (40 pF), so the loop gain is half that of
+* one r_ref on ten units, which damps the lock, and the zero stays in place
 xrz vctl zout vss rref
-xrz2 vctl zjoin vss rref
-xrz3 zjoin zout vss rref
-* nine of the twenty-two units sit on lift, which rises with enable (and with the supply when
-* enable is tied high), so zout starts near 0.41 vdd, below the lock voltage at every corner,
-* instead of slewing through the vco's floor region from 0 V
+xrz2 vctl zout vss rref
+* eight of the twenty units sit on lift, which rises with enable (and with the supply when enable
+* is tied high), so zout starts near 0.4 vdd, below the lock voltage at every corner, instead of
+* slewing through the vco's floor region from 0 V
 xliftp lift enable_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xliftn lift enable_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xcout0 zout lift cap_cmim w=36.46u l=36.46u
@@ -65,7 +60,7 @@ xcout4 zout lift cap_cmim w=36.46u l=36.46u
 xcout5 zout lift cap_cmim w=36.46u l=36.46u
 xcout6 zout lift cap_cmim w=36.46u l=36.46u
 xcout7 zout lift cap_cmim w=36.46u l=36.46u
-xcout8 zout lift cap_cmim w=36.46u l=36.46u
+xcout8 zout vss cap_cmim w=36.46u l=36.46u
 xcout9 zout vss cap_cmim w=36.46u l=36.46u
 xcout10 zout vss cap_cmim w=36.46u l=36.46u
 xcout11 zout vss cap_cmim w=36.46u l=36.46u
@@ -77,8 +72,6 @@ xcout16 zout vss cap_cmim w=36.46u l=36.46u
 xcout17 zout vss cap_cmim w=36.46u l=36.46u
 xcout18 zout vss cap_cmim w=36.46u l=36.46u
 xcout19 zout vss cap_cmim w=36.46u l=36.46u
-xcout20 zout vss cap_cmim w=36.46u l=36.46u
-xcout21 zout vss cap_cmim w=36.46u l=36.46u
 
 * replica of the eight slices' off-state current on vr, so that it cancels in the ratio
 xreplica vr vss vss vss sg13_lv_nmos w=4.8u l=0.13u ng=8 as=1.60p ad=1.60p ps=15.04u pd=15.04u

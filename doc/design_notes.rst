@@ -161,12 +161,16 @@ High-range step rang at fast_hot.
    up) damps the ring, and less integral gain (C_OUT up) damps it further
    but slows the low range, whose loop is first order with the integral
    gain as its speed. The runs of each variant are in the recorded attempts
-   for settle_high. R_Z is now 2/3 R_REF (one R_REF in parallel with two in
-   series) and C_OUT 22 units (44 pF), nine of them on lift. The high range
-   still takes 61 cycles at fast_hot, and the box point at ff, 85 °C and
-   1.08 V is slower still; the cure is an OTA whose mirrors are fast
-   against the cycle at every corner, which is not built yet. The cycle
-   model and its fits were scratch scripts and are not kept.
+   for settle_high. R_Z at 2/3 R_REF with C_OUT at 48 pF and then at 44 pF
+   met the high range at slow_cold and tt and brought fast_hot to 58 and 61
+   cycles, but with each of them one low-range step run stopped with
+   "timestep too small" some 30 cycles after the step (fast_hot at 235.0 us
+   with 48 pF, tt at 297.9 us with 44 pF, node enable named, the same on a
+   rerun), where the first core's six runs all finish. The stop has not
+   been traced to its device yet, so the core keeps half an R_REF and
+   40 pF, and settle_high stays open at fast_hot. The cure for the ring is
+   an OTA whose mirrors are fast against the cycle at every corner. The
+   cycle model and its fits were scratch scripts and are not kept.
 
 VCO and phase generator
 -----------------------
@@ -280,6 +284,30 @@ Start-up stack driven to -12 V at the enable edge.
 
 Benches
 -------
+
+Step runs that started off lock.
+   The first step deck that ran whole started the loop from its own column
+   of locked node voltages, taken on an earlier core. At every corner the
+   first periods came out 5 to 6 % fast (2103 kHz at tt against 1981 kHz),
+   vctl being 3.8 mV above the copy's lock voltage, and the 16 cycles before
+   the step were still acquiring, so the post script refused them (2.2 % at
+   tt; ``signoff sim signoff/funtick.toml step``). The loop now starts from
+   the lock bench's near-lock state with vctl and zout at the voltage that
+   the copy search found, runs until its last 16 periods agree, and only
+   then takes the step.
+
+Step bench's lock check and the post script's.
+   The deck checked lock on the first 16 periods after 17.5 nominal cycles
+   before its pause and the post script on the last 16 before the step,
+   which may differ by an edge, so a slow_cold run passed the deck's 0.02 %
+   and failed the post script's by 0.00003 %. The post script now checks
+   the deck's own 16 periods.
+
+VCO-copy search at the box points.
+   At ss, -40 °C and 1.32 V the secant search on the VCO copy, started from
+   slow_cold's lock voltage, stepped below the VCO's floor, found no edge
+   and ended at vctl = 0 V (``make box``). Each move is now at most 50 mV
+   and vctl stays between 0.3 V and vdd - 0.3 V.
 
 Initial conditions on a port net are ignored.
    ``.ic v(xdut.xcore.vctl)`` was dropped with a warning, because vctl is a

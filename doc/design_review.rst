@@ -361,8 +361,12 @@ Review of the corners and drawn-core work
      - The high range settled in 75 cycles at fast_hot (limit 60).
      - high
      - The step bench runs at every corner in CI; it found the OTA's mirror
-       lag (about 7 cycles at fast_hot) beside the cancelled vc pole. R_Z is
-       now 2/3 R_REF and C_OUT 48 pF (design notes).
+       lag (about 7 cycles at fast_hot) beside the cancelled vc pole. R_Z at
+       2/3 R_REF with C_OUT at 48 or 44 pF took fast_hot to 58 and 61
+       cycles, but each left a low-range step run that stops in ngspice,
+       so the core keeps R_Z at half an R_REF and C_OUT at 40 pF; three
+       attempts are recorded in ``doc/attempts/settle_high.rst`` and the
+       row stays in ``signoff/pending``.
      - ``settle_high``, ``settle_low``, ``excursion_high`` and
        ``excursion_low`` at every corner in CI, and ``make box`` at ff,
        85 °C, 1.08 V and ss, -40 °C, 1.32 V.

@@ -426,8 +426,7 @@ def place_switches(kit, row, names, x):
 
 
 def place_resistors(kit, row, names, x):
-    # between two dummies each r_ref segment sits between the same segments of the three r_z copies, two
-    # on one side and one on the other
+    # between two dummies each r_ref segment sits between the same segments of the two r_z halves
     def segments(prefix, top, bottom):
         return [("rhigh", f"{prefix}_mid", top), ("rppd", f"{prefix}_mid", f"{prefix}_n1"),
                 ("rppd", f"{prefix}_n2", f"{prefix}_n1"), ("rppd", f"{prefix}_n2", f"{prefix}_n3"),
@@ -435,10 +434,9 @@ def place_resistors(kit, row, names, x):
 
     ref = segments("ref", "vr", "vss")
     out = segments("z", "vctl", "zout")
-    out2 = segments("z2", "vctl", "zjoin")
-    out3 = segments("z3", "zjoin", "zout")
+    out2 = segments("z2", "vctl", "zout")
     x = place_resistor(kit, row, names["rppd"], x, "vss", "vss") + 2.0
-    for group in zip(out, out2, ref, out3):
+    for group in zip(out, ref, out2):
         for kind, low, high in group:
             x = place_resistor(kit, row, names[kind], x, low, high) + 2.0
     return place_resistor(kit, row, names["rppd"], x, "vss", "vss")
@@ -495,12 +493,12 @@ def cap_rows(kit, names):
     plate = (PLATE_AT[0], PLATE_AT[1])
     bottom = (BOTTOM_AT[0], BOTTOM_AT[1])
 
-    # c_out, two rows of eleven units; the first five of one row and four of the other sit on lift
+    # c_out, two rows of ten units; the first four of each sit on lift
     for half in range(2):
         row = Row(f"c_out{half}")
         x = 0.0
-        for index in range(11):
-            lower = "lift" if (index < 5 if half == 0 else index < 4) else "vss"
+        for index in range(10):
+            lower = "lift" if index < 4 else "vss"
             x = place_unit(row, unit, width, height, x, [(*plate, "zout"), (*bottom, lower)])
         rows.append(row)
 

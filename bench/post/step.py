@@ -27,14 +27,16 @@ emit("step_pct", 100 * moved)
 if abs(moved - 0.05) > 0.0025:
     raise WaveformError(f"calibrated step moved the copy by {100 * moved:.3f} %, not 5.0 +- 0.25 %")
 
-# final: the 16 periods before the step, refused unless each four of them agree with it
+# final: the 16 periods that the deck checked before it took the step (the first 17 edges after
+# 17.5 nominal cycles before it), refused unless each four of them agree with their mean
 step = log_value("step_time_s")
 edges = clock_edges("step.txt", level, log_value("step_stop_s"))
-before = [t for t in edges if t < step][-FINAL_CYCLES - 1:]
-if len(before) < FINAL_CYCLES + 1:
-    raise WaveformError(f"fewer than {FINAL_CYCLES} cycles before the step")
-final_period = (before[-1] - before[0]) / FINAL_CYCLES
-spread = max(abs((before[k + 4] - before[k]) / (4 * final_period) - 1) for k in range(0, FINAL_CYCLES, 4))
+window = [t for t in edges if t > step - 17.5 / log_value("lock_hz")][:FINAL_CYCLES + 1]
+before = [t for t in edges if t < step]
+if len(window) < FINAL_CYCLES + 1 or window[-1] > step:
+    raise WaveformError(f"fewer than {FINAL_CYCLES} cycles in the window before the step")
+final_period = (window[-1] - window[0]) / FINAL_CYCLES
+spread = max(abs((window[k + 4] - window[k]) / (4 * final_period) - 1) for k in range(0, FINAL_CYCLES, 4))
 emit("lock_spread_pct", 100 * spread)
 if spread > LOCKED:
     raise WaveformError(f"not locked before the step: four of its last {FINAL_CYCLES} periods differ from their mean by {100 * spread:.4f} %")

@@ -6,7 +6,10 @@ The high range must settle within 0.2 % in at most 60 output cycles after a
 the step calibrated on a free-running VCO copy, the loop stepped once its
 last 16 periods agree, at most 64 cycles after the step) with ``signoff sim
 signoff/funtick.toml step --corner CORNER --at low_range=N``, on the
-extracted core unless marked schematic (``--schematic``). "More than 64"
+extracted core unless marked schematic (``--schematic``); the figures of
+attempts 0, 2 and 3 at the CI corners come from ``signoff sim
+signoff/funtick.toml step -j 6`` and, for attempt 3 at tt and slow_cold,
+from a clean-clone CI run stopped once its step runs had ended. "More than 64"
 means that the run reached its 64 cycles without settling. The box points are
 ``make box`` (``tools/box.toml``): ff at 85 °C and 1.08 V, ss at -40 °C and
 1.32 V.
@@ -37,10 +40,10 @@ means that the run reached its 64 cycles without settling. The box points are
        235.004 us (node enable named), the same on a rerun; box point ff,
        85 °C, 1.08 V 62
    * - 3
-     - R_Z 2/3 R_REF, C_OUT 22 units (44 pF), 9 on lift (the design now)
-     - slow_cold 29 and 4.2 %, fast_hot 61 and 17.2 %; tt and the CI
-       figures are in the README
-     - fast_hot 42; slow_cold SC_LOW
+     - R_Z 2/3 R_REF, C_OUT 22 units (44 pF), 9 on lift
+     - slow_cold 29 and 4.2 %, tt 37 and 9.5 %, fast_hot 61 and 17.2 %
+     - slow_cold 49, fast_hot 42; tt stopped with "timestep too small" at
+       297.9 us (node enable named), in a clean-clone CI run
 
 The attempts were chosen with a cycle model of the loop fitted to attempt 0
 and attempt 1 (design notes, "High-range step rang at fast_hot"). It puts the
@@ -49,4 +52,6 @@ buys damping and C_OUT trades it against the low range's speed, so no choice
 of the two passives meets both ranges at fast_hot and at the box point with
 margin. The remaining cure is an OTA whose mirror poles lie well above the
 crossover at every corner (smaller load and mirror devices at the same
-offset, or a current that follows F), which is not built yet.
+offset, or a current that follows F), which is not built yet. Because attempts 2 and 3 each left a low-range step
+run that stops in ngspice, and that stop is not traced yet, the core keeps
+attempt 0's R_Z and C_OUT, whose six step runs all finish.

@@ -145,8 +145,9 @@ simulated on the drawn core.
     make run     # the whole oscillator at tt in both ranges: frequencies, range ratio and power
     make test    # everything CI runs: the measurement tests and the sign-off run
     make layout  # build/funtick_core.gds (needs gdstk from PyPI); make doc/layout.png redraws the picture
+    make setup   # the Python packages that the drawing and the tests use (gdstk, pytest)
     make drift_loop  # the closed-loop drift at the 24 points of the drift rows (about an hour of CPU a run)
-    make long    # the sign-off run with the step runs that CI cuts run whole (about ten single-core hours)
+    make box     # the step bench at the box points of highest and lowest loop gain, both ranges
     make startup-corners  # startup_low and soc_start at slow_cold and fast_hot, which CI runs at tt alone
     make corners  # review_duty, vco_tune and phases_timing at slow_cold and fast_hot, which CI runs at tt alone
 
@@ -176,9 +177,13 @@ listed in `signoff/pending`, which CI prints, with its reason.
 
 Whole-circuit benches start near lock from initial conditions, except the
 start-up benches, and count output cycles. They share one accuracy,
-`bench/accuracy.inc`: trapezoidal integration, reltol 1e-4, trtol 1, and a
+`bench/accuracy.inc`: trapezoidal integration, reltol 1e-4, trtol 7, and a
 largest step of 2 ns in the high range and 8 ns in the low range, the cure
-for the runs that stopped (design notes). The lock runs start from each
+for the runs that stopped (design notes). trtol 7 was chosen by its edge
+error against a gear reference at reltol 1e-5 and a 0.5 ns largest step:
+0.019 % rms period by period and 0.001 % on the mean of 16 periods, at 0.69
+of the CPU time of trtol 1 (the design notes' accuracy table names the
+runs). The lock runs start from each
 corner's own near-lock state (`bench/lock_point.inc`). Final values are always taken from
 cycles or runs that the judged figure does not include. The start-up benches
 run in segments (2 us in the high range, 16 us in the low range) and stop
@@ -196,7 +201,7 @@ that never shows lock, or never comes within 1 % of its final frequency
 | drift_loop (outside CI) | f_point_khz, f_reference_khz, drift_pct | the closed loop from near-lock states that searches on a VCO copy find, 60 us and 250 us a run |
 | startup | time_us, final_khz, peak_khz | high range: a 10 us supply ramp with enable tied to the supply, and enable rising at 2 us after a 1 us ramp with enable low (time from enable); at most 150 us each |
 | startup_low | time_us, final_khz, peak_khz | 10 us supply ramp in the low range; at most 960 us |
-| step | settle_cycles, excursion_pct | 5.0 ± 0.25 % step calibrated on a free-running VCO copy, injected at ictl through 10 MΩ |
+| step | settle_cycles, excursion_pct, step_pct, lock_spread_pct | a current step into ictl through 10 MΩ, calibrated to 5.0 ± 0.25 % on a free-running VCO copy at the locked frequency; the loop starts from the lock bench's near-lock state with the copy's vctl, is stepped once its last 16 periods agree within 0.015 % in groups of four (refused above 0.02 %), and ends once its last 16 periods lie within 0.2 % of the 16 before the step, or 64 cycles after it |
 | bias_start | settle_us | 1 ms supply ramp and enable rising |
 | mismatch | error_pct, offset_mv | fixed-seed operating points of the OTA and the branch mirror; a bench feedback source from the OTA's output current to its input finds the offset |
 | mirror_ratio | ratio_error_pct | the branch mirror alone, r branch on R_REF and c branch held at v(vr); the planted mirror fault's row |
