@@ -165,8 +165,8 @@ High-range step rang at fast_hot.
    met the high range at slow_cold and tt and brought fast_hot to 58 and 61
    cycles, but with each of them one low-range step run stopped with
    "timestep too small" some 30 cycles after the step (fast_hot at 235.0 us
-   with 48 pF, tt at 297.9 us with 44 pF, node enable named, the same on a
-   rerun), where the first core's six runs all finish. The stop has not
+   with 48 pF, the same on a rerun, and tt at 297.9 us with 44 pF, node
+   enable named both times), where the first core's six runs all finish. The stop has not
    been traced to its device yet, so the core keeps half an R_REF and
    40 pF, and settle_high stays open at fast_hot. The cure for the ring is
    an OTA whose mirrors are fast against the cycle at every corner. The
@@ -284,6 +284,17 @@ Start-up stack driven to -12 V at the enable edge.
 
 Benches
 -------
+
+Low-range start-up run stopping at tt.
+   In the clean-clone CI runs of 21:14 and 21:56 the startup_low run at tt
+   stopped with "timestep too small" at 330.2 us (node xdut.xbias.enable_b
+   named), near lock and before the deck had seen its two 16-cycle windows
+   agree. It had run to its end at 376 us on its own branch (commit
+   27b927a), before that branch met trtol 7 and the single-device VCO
+   reference. The low-range stops met so far (this one and the two step runs
+   of the damping attempts) all come with the low range's 8 ns largest step;
+   a test copy with 4 ns was started and stopped unfinished to free the
+   machine. The runaway device has not been traced, and the row is pending.
 
 Step runs that started off lock.
    The first step deck that ran whole started the loop from its own column

@@ -266,8 +266,9 @@ the same way.
        single-core minutes). The mismatch offset now comes from a few
        operating points a sample, the trapezoidal rule takes 30 % fewer
        iterations, and the lock runs start from each corner's own near-lock
-       state; drift, start-up and step runs are cut in CI and run whole by
-       ``make long``.
+       state. Drift, start-up and step runs were then cut in CI and run
+       whole by ``make long``; since finding 22 none is cut, and the target
+       is gone.
    * - P1
      - The loop rang for about 60 cycles after lock (50 % undershoot at tt)
        and swung from -63 % to +118 % at fast_hot, because the crossover sat

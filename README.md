@@ -45,63 +45,66 @@ capacitance, and the other blocks as schematics.
 
 ## Results
 
-The extracted columns come from the sign-off run of the clean-clone
-`bash .ci/run` of 2026-12-24 at 07:00 (commit a2e5286, `signoff run
-signoff/funtick.toml`, SIGNOFF OPEN), in which every whole-circuit bench ran the core as
-extracted from its drawing, with C_OUT at 40 pF (eight units on the lift node), R_Z halved
-and the shielded routing. The
-schematic column comes from the clean-clone run of 2026-12-23 at 19:38, on the
-schematic core with C_OUT at 20 pF and lock runs of 100 us and 560 us. "Cut"
-marks a row whose CI runs are stopped at their time limit (`minutes` in
-`signoff/funtick.toml`), because they need more CPU time than CI can give;
-`make long` runs them whole. Every row not met is listed in `signoff/pending`
-with its reason.
+Every figure below comes from the sign-off run of the clean-clone `bash
+.ci/run` of 2026-12-24 at 21:56 (commit 45977a1, `signoff run
+signoff/funtick.toml`), in which every whole-circuit bench ran the core as
+Magic extracts it from its drawing (source: extracted), and the other blocks
+as schematics. Every binding row is judged there at every corner that it
+names. Rows not met, and rows whose run did not give a figure, are listed in
+`signoff/pending` with their reasons. The mismatch rows run on the OTA and
+branch-mirror schematics (source: schematic), since the drawn core is not
+simulated with mismatch.
 
-| Figure | Specification | Schematic, tt | Extracted, tt | Extracted, slow_cold | Extracted, fast_hot |
-|---|---|---|---|---|---|
-| High-range frequency (kHz) | 1940 to 2060 at tt, 1500 to 2700 | 1995.08 | 1981.06 | 1617.32 | 2462.45 |
-| Low-range frequency (kHz) | | 249.475 | 247.732 | 202.334 | 307.914 |
-| Range ratio | 7.96 to 8.04 | 7.9971 | 7.9968 | 7.9933 | 7.9972 |
-| Power, high range (uW) | at most 20 at tt | 9.41 | 9.97 | 5.78 | 15.22 |
-| Period scatter after lock, high and low range (%) | at most 0.02 (design review) | 0.0010, 0.0003 | 0.0018, 0.0001 | 0.0047, 0.0005 | 0.0024, 0.0001 |
-| Mismatch error, 3σ (%) | ±1.5 | met in both ranges (100 samples each) | -1.185 to +0.926 over both ranges (100 samples each) | | |
-| OTA offset σ (mV, stretch) | at most 1 | 0.63 high range, 0.88 low range | 0.631 high range, 0.878 low range | | |
-| Drift, high and low range (%) | ±1.5 | not run | -0.288 to -0.146, -0.260 to -0.116 | -0.427 to -0.034, -0.393 to -0.009 | -0.341 to -0.047, -0.343 to -0.022 |
-| Null against lock, high and low range (%) | within ±0.1 (design review) | not run | +0.004, +0.014 | +0.009, +0.019 | +0.010, +0.022 |
-| Drift, both ranges | ±1.5 % | cut | cut; outside CI high range -0.268 % (-40 °C, 1.32 V) and -0.304 % (-40 °C, 1.08 V), other points not run | cut | cut |
-| Start-up, high range (ramp and enable cases) | at most 100 us | cut | 66.01 and 57.91 us, peaks 3829 and 3844 kHz | 80.74 and 71.61 us, peaks 3589 and 3580 kHz | 65.53 and 63.03 us, peaks 4378 and 4433 kHz |
-| Integrator's start-up | at most 100 us | cut | not measured, the run stops at 12.52 us | not measured, the run stops at 37.86 us | not measured, the run stops at 49.30 us |
-| Start-up, low range | at most 800 us | 429.75 us (outside CI, C_OUT at 20 pF) | 220.04 us, peak 317.3 kHz | 322.29 us, peak 314.5 kHz | 142.11 us, peak 338.6 kHz |
-| Step, both ranges | at most 60 cycles, at most 30 % | cut | cut; outside CI 50 cycles and 17.8 % (high range), 30 cycles and 0.003 % (low range) | cut | cut |
+| Figure | Specification | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| High-range frequency (kHz) | 1940 to 2060 at tt, 1500 to 2700 | 1981.10 | 1617.55 | 2462.21 |
+| Low-range frequency (kHz) | | 247.735 | 202.330 | 307.925 |
+| Range ratio | 7.96 to 8.04 | 7.9968 | 7.9946 | 7.9961 |
+| Power, high range (uW) | at most 20 at tt | 10.10 | 5.87 | 15.28 |
+| Peak period scatter after lock, high and low range (%) | | 0.082, 0.012 | 0.039, 0.037 | 0.017, 0.058 |
+| Drift, high range, over the 4 supply and temperature points (%) | ±1.5 | -0.286 to -0.147 | -0.426 to -0.035 | -0.341 to -0.049 |
+| Drift, low range (%) | ±1.5 | -0.270 to -0.117 | -0.403 to -0.015 | -0.345 to -0.023 |
+| Null against lock, high and low range (%) | within ±0.1 (goals) | +0.003, +0.014 | -0.004, +0.016 | +0.020, +0.019 |
+| Start-up, ramp and enable cases (us) | at most 100 | 65.25, 58.36 | 80.02, 70.87 | 65.42, 63.18 |
+| Start-up peak frequency, ramp and enable cases (kHz) | | 3818, 3837 | 3539, 3531 | 4381, 4441 |
+| Bias start-up, enable case (us) | at most 50 | 1.16 | 1.40 | 1.06 |
+| Settle, high range (cycles) | at most 60 | 48 | 47 | 65, not met |
+| Excursion, high range (%) | at most 30 | 17.4 | 11.9 | 24.6 |
+| Settle, low range (cycles) | at most 60 | 32 | 43 | 34 |
+| Excursion, low range (%) | at most 30 | 0 | 0 | 0 |
+| Mismatch error, 3σ over both ranges, 100 samples each (%) | ±1.5 | -1.186 to +0.928 | | |
+| OTA offset σ, high and low range (mV, stretch) | at most 1 | 0.631, 0.879 | | |
+| Start-up, low range (us, the project's row, tt in CI) | at most 800 | no figure: the run stops at 330.2 us | | |
+| Integrator's start-up (us, tt in CI) | at most 100 | no figure: the run stops at 19.33 us | | |
 
-Figures marked "outside CI" come from whole runs of the same benches with
-`signoff sim build/long.toml BENCH --corner CORNER`, the configuration that
-`make long` writes. The step figures are from the core before its lift node
-and shielded routing (commit b83d18d), and the step bench was not rerun
-after them. The drift figures are from that core too, with the drift deck
-of commit 857fe80.
+The drift figures are the null of the open frequency detector at each of the
+four points (-40 and 85 °C, 1.08 and 1.32 V) against its null at 1.2 V and
+27 °C on the same process corner. The closed-loop drift (`make drift_loop`)
+has not been run at those points; the two closed-loop figures that exist,
+-0.268 % and -0.304 % (high range, tt, -40 °C at 1.32 and 1.08 V), come from
+an earlier core. The settle and excursion figures are the step bench's, which
+starts every corner from its near-lock state and waits for lock before the
+step. The high range misses settle_high at fast_hot (three attempts in
+`doc/attempts/settle_high.rst`). The peak period scatter is the largest
+deviation of a period from a five-period moving average, which the accuracy's
+occasional 0.2 ns edge error sets (design notes).
 
-The start-up rows are no longer cut, and their figures above come from
-`signoff sim signoff/funtick.toml BENCH --corner CORNER` on the
-configuration that CI runs, not yet from a clean-clone CI run: startup and
-soc_start at commit d4f8e81, startup_low at commit 27b927a. CI judges
-startup_low and soc_start at tt alone, and `make startup-corners` runs them
-at slow_cold and fast_hot.
+`make box` ran the step bench on the same core at the box points of the
+loop gain: at ff, 85 °C and 1.08 V the high range settled in 60 cycles with
+a 24.3 % excursion, and the low range in 48 cycles without an opposite excursion; at ss, -40 °C and
+1.32 V the free-running VCO copy gave no clock edge, so the step could not be
+calibrated (`signoff sim tools/box.toml step`, commit 8d35e99).
 
-The mismatch rows run on the OTA and branch-mirror schematics (the drawn core
-is not simulated with mismatch). The extracted core locks 0.8 % lower than
-the schematic at tt, because the switch nodes' wiring adds to C_SW.
-
-Block rows met at every corner in the extracted run: bias_startup,
+Block rows met at every corner in that run: bias_startup,
 share_time_constant, lag_match, rref_residual, ota_input_headroom, ota_gain,
-ota_one_state (the OTA has one operating point, from two starting guesses),
-the vctl window rows, assist_current, duty_independence, leakage_vc, the phase
-rows and mirror_ratio. The VCO rows are met where measured; the VCO's
-low-range tuning run at fast_hot stops in ngspice. The planted mirror fault
-(a finger dropped from one mirror unit) fails mirror_ratio.
-`doc/crossings.rst` has every block bench at the crossings of the
-specification's ranges, from before the OTA benches and the core's routing
-were reworked; their crossing figures since are in the design notes.
+ota_one_state, the vctl window rows, assist_current, leakage_vc and
+mirror_ratio. duty_independence, the VCO rows and the phase rows run at tt in
+CI (met) and at the other corners in `make corners`; the VCO's low-range
+tuning run at fast_hot stops in ngspice. The planted mirror fault (a finger
+dropped from one mirror unit) fails mirror_ratio. `doc/crossings.rst` has
+every block bench at the crossings of the specification's ranges, from before
+the OTA benches and the core's routing were reworked; their crossing figures
+since are in the design notes.
 
 ### Drawn core
 
@@ -122,16 +125,15 @@ sits between the same segments of the two copies. C_OUT is two rows of ten
 units. The C and R hold paths are mirror images. The null is the clock
 frequency at which the OTA's output current averages zero, with the loop open
 and the bias and phase generator as transistors (bench `core_null`, the null
-bench of the whole circuit). The null and ratio figures are from `signoff sim
-signoff/funtick_core.toml core_null --corner CORNER` and the rest from the
-clean-clone CI run of 2026-12-24 at 07:00 (`signoff run
+bench of the whole circuit). Every figure here is from the clean-clone CI
+run of 2026-12-24 at 21:56 (commit 45977a1, `signoff run
 signoff/funtick_core.toml -j 2`), which ended in SIGNOFF PASS.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| High-range null (kHz) | 1981.17 | 1617.48 | 2462.70 |
-| Low-range null (kHz) | 247.768 | 202.371 | 307.982 |
-| Null ratio (7.96 to 8.04) | 7.9961 | 7.9927 | 7.9962 |
+| High-range null (kHz) | 1981.16 | 1617.48 | 2462.70 |
+| Low-range null (kHz) | 247.769 | 202.372 | 307.980 |
+| Null ratio (7.96 to 8.04) | 7.9960 | 7.9926 | 7.9963 |
 | Plate capacitance spread (fF, at most 2) | 0.052 | 0.052 | 0.052 |
 
 DRC has no violation in the kit's KLayout deck, LVS matches 174 devices and
@@ -235,69 +237,47 @@ Over the lock voltages of the drift points the null moves by less than
 
 ### CPU time
 
-The table below is `python3 tools/run_times.py` on the clean-clone run named
-above. Each run is one single-threaded ngspice process. The tool takes a run's
-span from its deck to its last written file, so runs cut at their time limit
-show only their start, and runs that shared a core count twice. In that run
-the drift, start-up, step and soc_start runs were cut at 12 s, which the
-tool's patience makes 36 s.
+The plan was every binding row at every corner that it names, and the
+project's own rows at tt with their other corners in make targets, within
+200 single-core minutes and about 30 minutes on eight cores. The table is
+`python3 tools/run_times.py build/signoff/funtick/spec` on the clean-clone
+run named under Results (each run is one single-threaded ngspice process, and
+the tool takes its span from its deck to its last written file), with the
+simulated time of one run. No bench is cut by its `minutes`: each is a guard
+against a runaway run, at least twice the longest run measured.
 
-| Bench | Runs | One run at tt (s) | All runs (s) |
-|---|---|---|---|
-| bias_start | 3 | 10 | 31 |
-| drift | 24 | 61 | 1902 |
-| leakage | 6 | 5 | 22 |
-| lock | 3 | 1352 | 4245 |
-| mirror_ratio | 3 | 0 | 1 |
-| mismatch | 200 | 7 | 1575 |
-| null | 3 | 65 | 224 |
-| ota_assist | 3 | 1 | 4 |
-| ota_op | 6 | 1 | 32 |
-| ota_range | 6 | 1 | 7 |
-| phases_timing | 6 | 19 | 507 |
-| review_duty | 6 | 171 | 734 |
-| review_switch | 4 | 1 | 3 |
-| rref_tc | 3 | 0 | 1 |
-| soc_start | 3 | 1 | 3 |
-| startup | 3 | 2 | 4 |
-| startup_low | 3 | 1 | 4 |
-| step | 6 | 4 | 27 |
-| vco_tune | 6 | 125 | 785 |
-| core_null (funtick_core.toml) | 3 | 70 | 224 |
+| Bench | Runs (corners) | Simulated time of one run | One run at tt (s) | All runs (s) |
+|---|---|---|---|---|
+| lock | 3 (tt, slow_cold, fast_hot), both ranges a run | 25 us high range, 150 us low range | 378 | 1183 |
+| startup | 3, two cases a run | ramp and enable cases to about 95 to 120 us, ended once the tail agrees | 1509 | 4603 |
+| step | 6 (three corners, two ranges) | copy search about 40 cycles, loop about 40 cycles to lock and at most 64 after the step | 375 (high range), 529 (low range) | 3061 |
+| drift | 24 (three corners, two ranges, four points) | the detector's null at the point and at 1.2 V and 27 °C, seven cycles a null | 52 | 1225 |
+| mismatch | 200 (tt, 100 samples a range) | operating points | 1 | 1254 |
+| null | 3 | seven cycles a range | 55 | 180 |
+| startup_low | 1 (tt) | up to its stop at 330 us | 458 | 458 |
+| soc_start | 1 (tt) | up to its stop at 19.3 us | 90 | 90 |
+| review_duty, vco_tune, phases_timing | 2 each (tt, both ranges) | block transients | 136, 77, 17 | 509 |
+| bias_start, leakage, mirror_ratio, ota_*, review_switch, rref_tc | 3 to 6 each | operating points and short transients | 0 to 5 | 68 |
+| funtick_core.toml (DRC, LVS, extraction, core_null) | 3 core_null runs, on two cores beside the rest | seven cycles a range | 56 | 195 (core_null) |
 
-The start-up runs are no longer cut. The table below gives their user CPU
-time (`/usr/bin/time` around `signoff sim signoff/funtick.toml BENCH --corner
-CORNER`, one ngspice process each, at the commits named under Results) and
-the simulated time at which each run ended.
+Two clean-clone `.ci/run`s were timed with `/usr/bin/time -v` (user and
+system time of every process that they started). The run of 21:14 (commit
+8d35e99, whose benches and figures are those above; it ended in SIGNOFF FAIL
+only because startup_low's stop was not yet in `signoff/pending`) took 30 min
+21 s on eight cores and 188 single-core minutes. The run of 21:56 (commit
+45977a1, the one named under Results, SIGNOFF OPEN) took 35 min 19 s and 211
+single-core minutes, for the same runs and figures; a step run of `make box`
+shared the machine for its first five minutes, and its start-up run at
+fast_hot took 25 minutes against 20. Neither meets both aims (30 minutes on
+eight cores, 200 single-core minutes), and the model bench of the next step
+needs about 20 minutes more; this is listed in `signoff/pending` (ci_time).
+The step runs' copy search and lock wait (about a third of each step run)
+and the start-up runs' tails are where the time can come from. The start-up
+run at fast_hot, 20 to 25 minutes on one core, sets the run's length.
 
-| Bench | Corner | CPU (s) | Run ended (us) |
-|---|---|---|---|
-| startup | tt | 1911 | 99 (ramp case), 93 (enable case) |
-| startup | slow_cold | 1799 | 119, 111 |
-| startup | fast_hot | 2195 | 97, 95 |
-| startup_low | tt | 715 | 376 |
-| startup_low | slow_cold | 794 | 504 |
-| startup_low | fast_hot | 562 | 312 |
-| soc_start | tt | 47 | 12.52, stopped |
-| soc_start | slow_cold | 193 | 37.86, stopped |
-| soc_start | fast_hot | 643 | 49.30, stopped |
-
-CI runs startup at the three corners and startup_low and soc_start at tt,
-about 111 CPU minutes, and `make startup-corners` takes the other 37. A
-high-range start-up microsecond costs 7.8 s (slow_cold) to 11.4 s
-(fast_hot) at the present accuracy, and each case runs 30 to 40 us past
-its start-up time while the loop's ringing decays to the 0.1 % lock check.
-The three start-up runs therefore take about 98 CPU minutes, where about
-30 are available to them within the 200-minute aim, and with them the whole
-CI run comes to about 255 single-core minutes.
-
-The whole `.ci/run` of 07:00 took 26 minutes 0 s on eight cores, while one
-lock run outside CI shared them, and 145 single-core minutes by `time`
-(user time of every process it started). The earlier clean-clone runs of
-the day took 21 minutes 45 s on six cores (125 single-core minutes) and
-23 minutes 47 s on eight (144). The aims are 30 minutes on eight cores and
-200 single-core minutes. Both configurations run side by side, and the three lock runs,
-about 23 minutes each, set its length in that run. The start-up run at
-fast_hot, 37 minutes on one core, will now set it. The whole runs that CI
-cuts need, at tt: about 60 CPU minutes a step run and 60 a high-range
-drift run with its near-lock searches.
+The stacks that neither matching nor the drawing needs are single devices
+again (the VCO's reference and the bias start-up pull-up). The cells hold 246
+MOS instances (instance lines of `cells/` and `cells/core/`), 52 of them units
+named as stack members (the OTA's eight-unit loads, mirrors and sense copies,
+and its cascode-bias diodes), and the branch mirror's devices are stacks of
+three 8 um units, which its matching and the drawing need.
