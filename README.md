@@ -153,6 +153,10 @@ simulated on the drawn core.
     make startup-corners  # startup_low and soc_start at slow_cold and fast_hot, which CI runs at tt alone
     make corners  # review_duty, vco_tune and phases_timing at slow_cold and fast_hot, which CI runs at tt alone
 
+On a fresh clone (commit 45977a1) with an empty HOME, `make setup` and then
+`make run` built the layout and ran the lock bench at tt in 7 min 45 s (466 s
+of user time): 1981.1 kHz and 247.735 kHz, ratio 7.9968, 10.10 uW.
+
 The project needs `signoff`, the sign-off command installed on the design
 machines (with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`). `make test`
 ends with `signoff run signoff/funtick.toml` and `signoff run
