@@ -78,7 +78,6 @@ let ictl_mean = 0
 let probe = 25m/(1 + 7*low_cs)
 let amplitude = 0
 let final = 0
-let spread = 0
 let inside = 0
 let t_step = 0
 let t_end = 0
