@@ -311,7 +311,8 @@ Step bench's lock check and the post script's.
    The deck checked lock on the first 16 periods after 17.5 nominal cycles
    before its pause and the post script on the last 16 before the step,
    which may differ by an edge, so a slow_cold run passed the deck's 0.02 %
-   and failed the post script's by 0.00003 %. The post script now checks
+   and failed the post script's by 0.00003 % (``signoff sim
+   signoff/funtick.toml step -j 6``, second attempt's core). The post script now checks
    the deck's own 16 periods.
 
 VCO-copy search at the box points.

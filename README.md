@@ -82,7 +82,8 @@ four points (-40 and 85 °C, 1.08 and 1.32 V) against its null at 1.2 V and
 27 °C on the same process corner. The closed-loop drift (`make drift_loop`)
 has not been run at those points; the two closed-loop figures that exist,
 -0.268 % and -0.304 % (high range, tt, -40 °C at 1.32 and 1.08 V), come from
-an earlier core. The settle and excursion figures are the step bench's, which
+whole runs of the closed-loop drift deck of commit 857fe80 on the core of
+commit b83d18d, before its lift node and shielded routing. The settle and excursion figures are the step bench's, which
 starts every corner from its near-lock state and waits for lock before the
 step. The high range misses settle_high at fast_hot (three attempts in
 `doc/attempts/settle_high.rst`). The peak period scatter is the largest
