@@ -265,17 +265,18 @@ against a runaway run, at least twice the longest run measured.
 | bias_start, leakage, mirror_ratio, ota_*, review_switch, rref_tc | 3 to 6 each | operating points and short transients | 0 to 5 | 68 |
 | funtick_core.toml (DRC, LVS, extraction, core_null) | 3 core_null runs, on two cores beside the rest | seven cycles a range | 56 | 195 (core_null) |
 
-Two clean-clone `.ci/run`s were timed with `/usr/bin/time -v` (user and
-system time of every process that they started). The run of 21:14 (commit
-8d35e99, whose benches and figures are those above; it ended in SIGNOFF FAIL
-only because startup_low's stop was not yet in `signoff/pending`) took 30 min
-21 s on eight cores and 188 single-core minutes. The run of 21:56 (commit
-45977a1, the one named under Results, SIGNOFF OPEN) took 35 min 19 s and 211
-single-core minutes, for the same runs and figures; a step run of `make box`
-shared the machine for its first five minutes, and its start-up run at
-fast_hot took 25 minutes against 20. Neither meets both aims (30 minutes on
-eight cores, 200 single-core minutes), and the model bench of the next step
-needs about 20 minutes more; this is listed in `signoff/pending` (ci_time).
+Three clean-clone `.ci/run`s were timed with `/usr/bin/time -v` (user and
+system time of every process that they started), each with an empty HOME, on
+the same benches with the same figures. The run of 22:52 (commit ab4439f,
+the last, SIGNOFF OPEN and PASS) took 28 min 34 s on eight cores and 179
+single-core minutes. The run of 21:14 (commit 8d35e99; SIGNOFF FAIL only
+because startup_low's stop was not yet in `signoff/pending`) took 30 min 21 s
+and 188 minutes, and the run of 21:56 (commit 45977a1, the one named under
+Results) 35 min 19 s and 211 minutes, with a step run of `make box` sharing
+the machine for its first five minutes. The aims are 30 minutes on eight
+cores and 200 single-core minutes, so the measured spread reaches past them,
+and the model bench of the next step needs about 20 minutes more; this is
+listed in `signoff/pending` (ci_time).
 The step runs' copy search and lock wait (about a third of each step run)
 and the start-up runs' tails are where the time can come from. The start-up
 run at fast_hot, 20 to 25 minutes on one core, sets the run's length.
