@@ -371,3 +371,9 @@ Review of the corners and drawn-core work
      - ``settle_high``, ``settle_low``, ``excursion_high`` and
        ``excursion_low`` at every corner in CI, and ``make box`` at ff,
        85 °C, 1.08 V and ss, -40 °C, 1.32 V.
+   * - 28
+     - Step figures were read where the run ends, 64 cycles after the step,
+       and tt passed only through the 10 MΩ injection into ictl.
+     - medium
+     - Those figures are written as unsettled or missed.
+     - README results and ``signoff/pending``.

@@ -45,11 +45,12 @@ means that the run reached its 64 cycles without settling. The box points are
      - slow_cold 49, fast_hot 42; tt stopped with "timestep too small" at
        297.9 us (node enable named), in a clean-clone CI run
 
-On the core of attempt 0, ``make box`` gave 60 cycles and 24.3 % (high
-range) and 48 cycles (low range) at ff, 85 °C and 1.08 V; at ss, -40 °C and
+On the core of attempt 0, ``make box`` at ff, 85 °C and 1.08 V gave a
+high-range run that ends 64 cycles after the step with no settled figure
+(excursion 24.3 %) and 48 cycles in the low range; at ss, -40 °C and
 1.32 V the VCO copy gave no clock edge, so that point has no figure. The
 clean-clone CI run of 21:56 (commit 45977a1) gave the figures of attempt 0
-at the three corners again, 65 cycles at fast_hot among them.
+at the three corners again, more than 64 cycles at fast_hot among them.
 
 The attempts were chosen with a cycle model of the loop fitted to attempt 0
 and attempt 1 (design notes, "High-range step rang at fast_hot"). It puts the

@@ -68,7 +68,7 @@ simulated with mismatch.
 | Start-up, ramp and enable cases (us) | at most 100 | 65.25, 58.36 | 80.02, 70.87 | 65.42, 63.18 |
 | Start-up peak frequency, ramp and enable cases (kHz) | | 3818, 3837 | 3539, 3531 | 4381, 4441 |
 | Bias start-up, enable case (us) | at most 50 | 1.16 | 1.40 | 1.06 |
-| Settle, high range (cycles) | at most 60 | 48 | 47 | 65, not met |
+| Settle, high range (cycles) | at most 60 | missed (48 with the 10 MΩ injection into ictl) | 47 | more than 64 cycles (the run ends there), not met |
 | Excursion, high range (%) | at most 30 | 17.4 | 11.9 | 24.6 |
 | Settle, low range (cycles) | at most 60 | 32 | 43 | 34 |
 | Excursion, low range (%) | at most 30 | 0 | 0 | 0 |
@@ -85,14 +85,14 @@ has not been run at those points; the two closed-loop figures that exist,
 whole runs of the closed-loop drift deck of commit 857fe80 on the core of
 commit b83d18d, before its lift node and shielded routing. The settle and excursion figures are the step bench's, which
 starts every corner from its near-lock state and waits for lock before the
-step. The high range misses settle_high at fast_hot (three attempts in
+step. The high range misses settle_high at fast_hot and at tt (three attempts in
 `doc/attempts/settle_high.rst`). The peak period scatter is the largest
 deviation of a period from a five-period moving average, which the accuracy's
 occasional 0.2 ns edge error sets (design notes).
 
 `make box` ran the step bench on the same core at the box points of the
-loop gain: at ff, 85 °C and 1.08 V the high range settled in 60 cycles with
-a 24.3 % excursion, and the low range in 48 cycles without an opposite excursion; at ss, -40 °C and
+loop gain: at ff, 85 °C and 1.08 V the high range's run ends 64 cycles after
+the step with no settled figure (excursion 24.3 %), and the low range settled in 48 cycles without an opposite excursion; at ss, -40 °C and
 1.32 V the free-running VCO copy gave no clock edge, so the step could not be
 calibrated (`signoff sim tools/box.toml step`, commit 8d35e99).
 
