@@ -1,7 +1,7 @@
 * loop state near lock at the three corners, told apart by their supplies (slow_cold 1.08 V,
 * fast_hot 1.32 V): the means of vr, the holds and vctl over the last cycles of 60 us
 * (high range) and 250 us (low range) lock runs at each corner, on the extracted core; the
-* vco's local gain is near 18 %/mV at tt, so vctl is kept to 0.1 mV
+* vco's local gain is near 1.8 %/mV at tt, so vctl is kept to 0.1 mV
 * the runs start in a share phase, with vc below the held value; the share of v_r is the one
 * that nulled the first cycles' frequency error at each corner, between starts at the held
 * value and at the bottom of the vc ripple

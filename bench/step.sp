@@ -5,18 +5,25 @@ Funtick loop step response, calibrated on a free-running VCO copy
 .include "$ROOT/bench/lock_point.inc"
 
 * stage 0 is the vco copy alone and stage 1 the loop; alterparam and reset switch between them
-.param stage=0 ictl_found=0.2
+.param stage=0
 .csparam vdd_cs={vdd} low_cs={low_range} f_lock_cs={low_range > 0.5 ? f_low : f_high}
 .csparam vctl_start_cs={vctl_lock}
 
 vsupply vdd 0 dc {vdd}
 renable vdd enable 1k
-vbase inject_base 0 dc {ictl_found}
+
+* the step is a current from zout into vctl: it flows back through r_z alone and puts no net
+* charge on c_out, so vctl jumps by its product with r_z; the control block sets it by the gain
+vunit step_unit 0 dc 1
 
 .if (stage < 0.5)
 * copy with the clk load of the loop: the phase generator's clock input, one standard-cell
-* input and wire
-vcontrol vctl 0 dc {vctl_lock}
+* input and wire; vctl sits behind a copy of r_z (two r_ref in parallel) from the zout source
+.include "$ROOT/cells/core/rref.spice"
+vcontrol zout 0 dc {vctl_lock}
+xrz vctl zout 0 rref
+xrz2 vctl zout 0 rref
+ginject zout vctl step_unit 0 0
 xcopy vdd 0 enable low_range vctl clk funtick_vco
 xclkp vdd clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xclkn 0 clk 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -25,19 +32,10 @@ cwire clk 0 20f
 vrange range_source 0 dc {vdd*low_range}
 rrange range_source low_range 1k
 ikick 0 xcopy.ring0 pulse(0 2u 1n 1n 1n 5n 1)
-
-* the injection stays open while vctl is searched, and is closed at ictl's mean voltage
-vunit step_unit 0 dc 1
-einject inject inject_base step_unit 0 0
-rinject inject xcopy.ictl 1e15
 .else
 .include "$ROOT/bench/harness.inc"
 .include "$ROOT/bench/near_lock.inc"
-
-* the step enters when the control block alters the source's gain
-vunit step_unit 0 dc 1
-einject inject inject_base step_unit 0 0
-rinject inject xdut.xvco.ictl 10meg
+ginject xdut.xcore.zout xdut.vctl step_unit 0 0
 .endif
 
 .control
@@ -63,7 +61,7 @@ let largest = edge_step + low_cs*(edge_step_low - edge_step)
 let cycle = 1/f_lock_cs
 let trial = 10*cycle
 let t_pause = 12*cycle
-let t_copy = 100*cycle
+let t_copy = 160*cycle
 let x0 = vctl_start_cs
 let x1 = vctl_start_cs
 let f0 = 0
@@ -71,109 +69,133 @@ let f_now = 0
 let x_next = 0
 let from = 0
 let count = 0
+let mode = 0
 let done = 0
+let stopped = 0
+let t_now = 0
 let f_reference = 0
 let t_reference = 0
-let ictl_mean = 0
-let probe = 25m/(1 + 7*low_cs)
+let t_copy_step = 0
+let moved = 0
+* 22.8 nA moved the copy by 5.0 % at tt in the high range
+let probe = 20n
 let amplitude = 0
 let final = 0
 let inside = 0
 let t_step = 0
 let t_end = 0
 * at most 160 cycles to lock before the step (400 at the box points, which start further from
-* lock) and 64 after it
+* lock) and 122 nominal cycles after it, so that at least 120 cycles follow the step
 let cycles_before = 160
 if $?box_point
   let cycles_before = 400
 end
+let cycles_after = 122
 let t_lock = cycles_before*cycle
-let t_stop = (cycles_before + 65)*cycle
+let t_stop = (cycles_before + cycles_after + 1)*cycle
 
-* secant search on the copy for the vctl of the locked frequency, in trials of ten cycles within
-* one transient that pauses after each; five periods from the third cycle of a trial count
-save v(clk) v(xcopy.ictl)
+* the copy runs in trials of ten cycles within one transient that pauses after each; five
+* periods from the third cycle of a trial count. Mode 0 is a secant search for the vctl of the
+* locked frequency, mode 1 a probe current, mode 2 the step scaled from it, mode 3 the step
+* scaled once more when mode 2 moved the copy outside 5.0 +- 0.1 %; a run that stops before a
+* pause leaves every loop, since a later resume would start a new transient from zero
+save v(clk)
 stop when time > $&t_pause
 tran $&edge_step $&t_copy 0 $&largest
-while done < 1
+while mode < 4
+  * a meas that finds no edge keeps the value set before it, so a copy too slow for six edges in
+  * the window reads 0 Hz
   let from = t_pause - 8*cycle
+  let e0 = 0
+  let e1 = 0
   meas tran e0 when v(clk)=$&half rise=1 td=$&from
   meas tran e1 when v(clk)=$&half rise=6 td=$&from
-  let f_now = 5/(e1 - e0)
-  if abs(f_now/f_lock_cs - 1) < 1e-3
-    let done = 1
+  let f_now = 0
+  if e1 > e0
+    let f_now = 5/(e1 - e0)
   end
-  if count > 9
-    let done = 1
-  end
-  if done < 1
-    * the first trial has no slope yet, so it takes 15 /V
-    let x_next = x1 + (f_lock_cs/f_now - 1)/15
-    if count > 0
-      let x_next = x1 + (f_lock_cs - f_now)*(x1 - x0)/(f_now - f0)
+  if mode = 0
+    if abs(f_now/f_lock_cs - 1) < 1e-3
+      let mode = 1
     end
-    * each move at most 50 mV and vctl within 0.3 V and vdd - 0.3 V, so that a trial from far off
-    * (the box points) cannot send the copy below its floor, where the slope is lost
-    if x_next > x1 + 0.05
+    if count > 9
+      let mode = 1
+    end
+    if mode = 0
+      * a copy below half the target moves up by the largest step; otherwise a trial with no
+      * slope yet (the first, or one after a slow trial) takes 15 /V, and the rest the secant
       let x_next = x1 + 0.05
+      if f_now > 0.5*f_lock_cs
+        let x_next = x1 + (f_lock_cs/f_now - 1)/15
+        if f0 > 0.5*f_lock_cs
+          let x_next = x1 + (f_lock_cs - f_now)*(x1 - x0)/(f_now - f0)
+        end
+      end
+      * each move at most 50 mV and vctl within 0.3 V and vdd - 0.3 V, so that a trial from far
+      * off (the box points) cannot send the copy below its floor, where the slope is lost
+      if x_next > x1 + 0.05
+        let x_next = x1 + 0.05
+      end
+      if x_next < x1 - 0.05
+        let x_next = x1 - 0.05
+      end
+      if x_next < 0.3
+        let x_next = 0.3
+      end
+      if x_next > vdd_cs - 0.3
+        let x_next = vdd_cs - 0.3
+      end
+      let x0 = x1
+      let f0 = f_now
+      let x1 = x_next
+      alter vcontrol dc=$&x1
+    else
+      let f_reference = f_now
+      let t_reference = from
+      echo "copy: vctl $&x1 V for $&f_now Hz after $&count trials"
+      alter ginject gain=$&probe
     end
-    if x_next < x1 - 0.05
-      let x_next = x1 - 0.05
+    let count = count + 1
+  else
+    if mode = 1
+      let amplitude = probe*0.05/(f_now/f_reference - 1)
+      echo "copy: the probe moved it to $&f_now Hz, step of $&amplitude A"
+      alter ginject gain=$&amplitude
+      let mode = 2
+    else
+      let moved = f_now/f_reference - 1
+      let t_copy_step = from
+      let mode = mode + 1
+      if mode = 3
+        if abs(moved - 0.05) > 1e-3
+          let amplitude = amplitude*0.05/moved
+          echo "copy: the step moved it by $&moved, rescaled to $&amplitude A"
+          alter ginject gain=$&amplitude
+        else
+          let mode = 4
+        end
+      end
     end
-    if x_next < 0.3
-      let x_next = 0.3
-    end
-    if x_next > vdd_cs - 0.3
-      let x_next = vdd_cs - 0.3
-    end
-    let x0 = x1
-    let f0 = f_now
-    let x1 = x_next
-    alter vcontrol dc=$&x1
+  end
+  if mode < 4
     let t_pause = t_pause + trial
     delete all
     stop when time > $&t_pause
     resume
+    let t_now = time[length(time) - 1]
+    if t_now < t_pause
+      let stopped = 1
+      let mode = 4
+    end
   end
-  let count = count + 1
 end
-let f_reference = f_now
-let t_reference = from
-meas tran ictl_v avg v(xcopy.ictl) from=$&from to=$&t_pause
-let ictl_mean = ictl_v
-echo "copy: vctl $&x1 V for $&f_now Hz after $&count trials, ictl $&ictl_mean V"
-
-* a probe of about the step's size, since a 0.1 V probe scaled down moved the copy by 5.46 %
-alter vbase dc=$&ictl_mean
-alter rinject r=10meg
-alter einject gain=$&probe
-let t_pause = t_pause + trial
-delete all
-stop when time > $&t_pause
-resume
-let from = t_pause - 8*cycle
-meas tran e0 when v(clk)=$&half rise=1 td=$&from
-meas tran e1 when v(clk)=$&half rise=6 td=$&from
-let f_now = 5/(e1 - e0)
-let amplitude = probe*0.05/(f_now/f_reference - 1)
-echo "copy: the probe moved it to $&f_now Hz, step of $&amplitude V"
-
-* the calibrated step on the copy, for the post script's check
-alter einject gain=$&amplitude
-let t_pause = t_pause + trial
-delete all
-stop when time > $&t_pause
-resume
 wrdata copy.txt v(clk)
 echo "copy_reference_s = $&t_reference"
-let from = t_pause - 8*cycle
-echo "copy_step_s = $&from"
+echo "copy_step_s = $&t_copy_step"
 echo "copy_stop_s = $&t_pause"
 
-* the loop from the near-lock state, with vctl and c_out at the copy's vctl, and no injected
-* current until the step
+* the loop from the near-lock state, with vctl and c_out at the copy's vctl, and no step current
 alterparam stage=1
-alterparam ictl_found=$&ictl_mean
 alterparam vctl_lock=$&x1
 reset
 delete all
@@ -183,9 +205,11 @@ save v(clk)
 * four, checked every four cycles from the 24th, or at the cycle limit; the post script checks
 * the same 16 periods, the first after 17.5 nominal cycles before the pause
 let t_pause = 24*cycle
-let done = 0
+let done = stopped
 stop when time > $&t_pause
-tran $&edge_step $&t_stop 0 $&largest
+if stopped < 1
+  tran $&edge_step $&t_stop 0 $&largest
+end
 while done < 1
   let from = t_pause - 17.5*cycle
   meas tran e0 when v(clk)=$&half rise=1 td=$&from
@@ -212,43 +236,26 @@ while done < 1
     delete all
     stop when time > $&t_pause
     resume
+    let t_now = time[length(time) - 1]
+    if t_now < t_pause
+      let stopped = 1
+      let done = 1
+    end
   end
 end
 let t_step = t_pause
 
-* the calibrated step, then at most 64 cycles; the run ends when its last 16 periods lie within
-* 0.2 % of the final period, checked every four cycles from 32 cycles after the step
-alter einject gain=$&amplitude
-let t_pause = t_step + 32*cycle
-let done = 0
-while done < 1
+* the calibrated step, then a fixed run of 122 nominal cycles
+if stopped < 1
+  alter ginject gain=$&amplitude
+  let t_pause = t_step + cycles_after*cycle
   delete all
   stop when time > $&t_pause
   resume
-  if t_pause > t_step + 64*cycle
-    let done = 1
-  else
-    let from = t_pause - 17.5*final
-    meas tran e0 when v(clk)=$&half rise=1 td=$&from
-    let inside = 1
-    let count = 2
-    while count < 18
-      meas tran e1 when v(clk)=$&half rise=$&count td=$&from
-      if abs((e1 - e0)/final - 1) > 2e-3
-        let inside = 0
-      end
-      let e0 = e1
-      let count = count + 1
-    end
-    if inside > 0
-      let done = 1
-    end
-    let t_pause = t_pause + 4*cycle
-  end
 end
 let t_end = time[length(time) - 1]
 wrdata step.txt v(clk)
-echo "step_volts = $&amplitude"
+echo "step_amps = $&amplitude"
 echo "lock_hz = $&f_lock_cs"
 echo "step_time_s = $&t_step"
 echo "step_stop_s = $&t_end"

@@ -8,7 +8,7 @@ BAND = 0.002
 FINAL_CYCLES = 16
 LOCKED = 2e-4
 COPY_PERIODS = 5
-WINDOW = 64
+AFTER = 120
 level = supply() / 2
 
 
@@ -44,12 +44,12 @@ emit("copy_offset_pct", 100 * (reference * final_period - 1))
 # printed, not judged: the lock bench's frequency at the corner, which the box points borrow
 emit("lock_offset_pct", 100 * (1 / (final_period * log_value("lock_hz")) - 1))
 
-# the deck ends the run early only once its last 16 periods lie in the band; a run still
-# outside the band at its end is charged every cycle after the step and one more
+# the deck runs 122 nominal cycles after the step; at least 120 of them must be there
 after = [t for t in edges if t > step]
 lengths = periods([before[-1]] + after)
+if len(lengths) < AFTER:
+    raise WaveformError(f"the run ended {len(lengths)} cycles after the step, short of {AFTER}")
 cycles = settle_cycles([before[-1]] + after, final_period, BAND, step)
-if len(lengths) < WINDOW and (cycles is None or cycles > len(lengths) - FINAL_CYCLES):
-    raise WaveformError(f"the run ended {len(lengths)} cycles after the step, before it had settled")
+# a run still outside the band at its last cycle is charged every cycle after the step and one more
 emit("settle_cycles", len(lengths) + 1 if cycles is None else cycles)
 emit("excursion_pct", excursion([final_period / length - 1 for length in lengths], +1))

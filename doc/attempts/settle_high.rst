@@ -2,9 +2,13 @@ settle_high
 ===========
 
 The high range must settle within 0.2 % in at most 60 output cycles after a
-5 % step at every corner. Every run below is the step bench (``bench/step.sp``:
-the step calibrated on a free-running VCO copy, the loop stepped once its
-last 16 periods agree, at most 64 cycles after the step) with ``signoff sim
+5 % step at every corner. Attempts 0 to 3 were run on an earlier step bench
+(``bench/step.sp`` up to commit f8bde6c: a step of current into ictl through
+10 MΩ from a fixed voltage, calibrated on a free-running VCO copy, the loop
+stepped once its last 16 periods agree, at most 64 cycles after the step),
+whose injected current fell as ictl rose and so damped what it measured;
+attempt 4 and the runs after it use the present bench. Every run below is
+the step bench with ``signoff sim
 signoff/funtick.toml step --corner CORNER --at low_range=N``, on the
 extracted core unless marked schematic (``--schematic``); the figures of
 attempts 0, 2 and 3 at the CI corners come from ``signoff sim
@@ -59,6 +63,34 @@ buys damping and C_OUT trades it against the low range's speed, so no choice
 of the two passives meets both ranges at fast_hot and at the box point with
 margin. The remaining cure is an OTA whose mirror poles lie well above the
 crossover at every corner (smaller load and mirror devices at the same
-offset, or a current that follows F), which is not built yet. Because attempts 2 and 3 each left a low-range step
-run that stops in ngspice, and that stop is not traced yet, the core keeps
-attempt 0's R_Z and C_OUT, whose six step runs all finish.
+offset, or a current that follows F), which attempt 4 below builds. Because
+attempts 2 and 3 each left a low-range step run that stops in ngspice, and
+that stop is not traced yet, the core keeps attempt 0's R_Z and C_OUT.
+
+Current step at vctl across R_Z
+-------------------------------
+
+The present bench steps a current from zout into vctl, which flows back
+through R_Z alone and puts no net charge on C_OUT. It is sized on a
+free-running VCO copy whose vctl sits behind a copy of R_Z, so that it moves
+the copy by 5.0 %, the loop steps from a lock whose last 16 periods agree
+within 0.02 %, and the run lasts 122 nominal cycles after the step. Runs are
+``signoff sim signoff/funtick.toml step --corner CORNER --at low_range=0``
+on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - High range, settle cycles and opposite excursion
+   * - 0, present bench
+     - none (the core of commit f8bde6c)
+     - tt 61 and 22.4 % (22.85 nA step), fast_hot 73 and 29.4 % (31.5 nA)
+   * - 4
+     - OTA tail twice the bias diode (200 nA), the output copies and the
+       assist's sense copies at half the loads' width (0.6/9 um units), so
+       that the load diodes' pole moves from 62 to 131 kHz at tt (53 to
+       110 kHz at fast_hot) at the same transconductance within 9 %
+     - slow_cold 22 and 4.0 %, tt 41 and 8.3 %, fast_hot 45 and 12.8 %
+

@@ -208,7 +208,7 @@ that never shows lock, or never comes within 1 % of its final frequency
 | drift_loop (outside CI) | f_point_khz, f_reference_khz, drift_pct | the closed loop from near-lock states that searches on a VCO copy find, 60 us and 250 us a run |
 | startup | time_us, final_khz, peak_khz | high range: a 10 us supply ramp with enable tied to the supply, and enable rising at 2 us after a 1 us ramp with enable low (time from enable); at most 150 us each |
 | startup_low | time_us, final_khz, peak_khz | 10 us supply ramp in the low range; at most 960 us |
-| step | settle_cycles, excursion_pct, step_pct, lock_spread_pct | a current step into ictl through 10 MΩ, calibrated to 5.0 ± 0.25 % on a free-running VCO copy at the locked frequency; the loop starts from the lock bench's near-lock state with the copy's vctl, is stepped once its last 16 periods agree within 0.015 % in groups of four (refused above 0.02 %), and ends once its last 16 periods lie within 0.2 % of the 16 before the step, or 64 cycles after it |
+| step | settle_cycles, excursion_pct, step_pct, lock_spread_pct | a current step from zout into vctl, which flows back through R_Z alone, calibrated to 5.0 ± 0.25 % on a free-running VCO copy whose vctl sits behind a copy of R_Z at the locked frequency; the loop starts from the lock bench's near-lock state with the copy's vctl, is stepped once its last 16 periods agree within 0.02 % in groups of four, and runs 122 nominal cycles after the step (at least 120 are required) |
 | bias_start | settle_us | 1 ms supply ramp and enable rising |
 | mismatch | error_pct, offset_mv | fixed-seed operating points of the OTA and the branch mirror; a bench feedback source from the OTA's output current to its input finds the offset |
 | mirror_ratio | ratio_error_pct | the branch mirror alone, r branch on R_REF and c branch held at v(vr); the planted mirror fault's row |
