@@ -77,6 +77,7 @@ let f_reference = 0
 let t_reference = 0
 let t_copy_step = 0
 let moved = 0
+let edges = 0
 * 22.8 nA moved the copy by 5.0 % at tt in the high range
 let probe = 20n
 let amplitude = 0
@@ -103,15 +104,17 @@ save v(clk)
 stop when time > $&t_pause
 tran $&edge_step $&t_copy 0 $&largest
 while mode < 4
-  * a meas that finds no edge keeps the value set before it, so a copy too slow for six edges in
-  * the window reads 0 Hz
+  * the rising edges after from are counted first, so that a copy too slow for six edges in the
+  * window reads 0 Hz instead of failing a meas
   let from = t_pause - 8*cycle
-  let e0 = 0
-  let e1 = 0
-  meas tran e0 when v(clk)=$&half rise=1 td=$&from
-  meas tran e1 when v(clk)=$&half rise=6 td=$&from
+  let up = v(clk) gt half
+  let points = length(up)
+  let rises = (up[1,points-1] gt up[0,points-2])*(time[1,points-1] gt from)
+  let edges = floor(mean(rises)*(points - 1) + 0.5)
   let f_now = 0
-  if e1 > e0
+  if edges > 5
+    meas tran e0 when v(clk)=$&half rise=1 td=$&from
+    meas tran e1 when v(clk)=$&half rise=6 td=$&from
     let f_now = 5/(e1 - e0)
   end
   if mode = 0

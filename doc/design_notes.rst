@@ -20,16 +20,15 @@ OTA transconductance sized a thousand times too small.
    and the gate tunnelling of its 250 um² pull-up mirror, drawn into the diode
    side only, gave a built-in offset of 3 mV in the high range and 12 mV in the
    low range.
-   It was replaced by a plain symmetrical OTA, now with a 200 nA tail and
-   output mirrors of ratio 1/2 (1.4 uS at tt in the high range, 0.20 uS in
-   the low range; the entry on the high-range step gives the reason).
+   It was replaced by a plain symmetrical OTA with a 100 nA tail and unity
+   output mirrors (1.5 uS at tt in the high range, 0.20 uS in the low range).
 
 Long NMOS devices have almost no threshold.
    The kit's long-channel NMOS conducts about 20 nA per square at
    V_GS = 0.1 V (gm/ID tables, L = 10 um), so OTA loads of 50 um² at the
    low-range bias sat at V_GS of 16 mV at fast_hot (DC sweep) and the mirrors copying them
-   failed. The loads are now long and narrow (W/L = 0.017, their copies
-   half as wide), which keeps V_GS above 0.1 V at fast_hot in the low range. At
+   failed. The loads and their copies are now long and narrow (W/L = 0.017),
+   which keeps V_GS above 0.1 V at fast_hot in the low range. At
    W = 0.6 um and L = 36 um the loads still set most of the offset (sigma
    0.75 mV high range, 0.94 mV low range, 20 samples), so they were doubled in
    both dimensions to 1.2 um by 72 um (0.46 mV and 0.56 mV; mismatch bench at
@@ -39,8 +38,8 @@ Systematic OTA offset from the turn-round mirror.
    The copy of the right-hand load ran at 0.7 V of V_DS against 0.14 V on its
    diode and carried a third more current, a systematic offset of 5 mV (DC sweep). A
    cascode on the copy, biased like the output cascode, brings its drain to
-   the loads' voltage, and the balance error fell to 0.3 mV at tt (ota_range
-prints it as balance_na, 0.47 nA at 1.44 uS).
+   the loads' voltage, and the balance error fell to 0.4 mV at tt (ota_range
+prints it as balance_na, 0.64 nA at 1.57 uS).
 
 Assist leakage through an NMOS output mirror.
    The first pull-down assist drove a wide NMOS at out from a node held 20 mV
@@ -66,31 +65,20 @@ Idle assist leakage into vctl and zout at 85 C.
    this kit. In the low range at fast_hot the leakage bench now gives
    +32 pA into vctl and -43 pA into zout, +0.055 % and -0.072 % of F.
 
-Leakage bench on a transient operating point.
-   With the OTA's tail at 200 nA, every operating point of the leakage bench
-   at slow_cold in the low range missed Newton, gmin and source stepping and
-   fell back to ngspice's transient op, whose default 10 us ends before the
-   low-range loads have charged: vctl read -6.76 nA and the holds up to
-   0.22 nA, a wrong state (``signoff sim signoff/funtick.toml leakage
-   --corner slow_cold --at low_range=1``). The bench now runs its fallback
-   transient op for 1 ms, as the OTA benches do, and reads -83 pA at vctl and
-   under 1 pA on the holds there.
-
 Sense copies shorter than the loads.
    The assist's sense devices were first single 0.15/9 um NMOS with the
    loads' W/L. At fast_hot a single unit carried twice the current of the
    eight-unit load stack, and 3.5 times at the low range's 6.25 nA, so both
    assists idled half on and the OTA's transconductance read 14.3 uS in the
    high range (ota_op). Four 0.6/9 um units still idled on at slow_cold in the
-   low range, where the gain fell to 45 dB. The sense devices are now stacks
-   of eight units like the loads (half their width, like the output copies),
-   and the boost ratio was raised from 8 to 12 to
-   keep the assist current above 0.2 uA at 100 mV (0.25 uA at fast_hot,
+   low range, where the gain fell to 45 dB. The sense devices are now exact
+   copies of the load stack, and the boost ratio was raised from 8 to 12 to
+   keep the assist current above 0.2 uA at 100 mV (0.23 uA at fast_hot,
    ota_assist).
 
 Devices longer than 10 um.
-   The OTA's 1.2/72 um loads are now stacks of eight 1.2/9 um units and its
-   0.6/72 um turn, output and sense copies stacks of eight 0.6/9 um units, the cascode diodes stacks of two 0.15/10 um units, and
+   The OTA's 1.2/72 um loads, turn and output copies are now stacks of eight
+   1.2/9 um units, the cascode diodes stacks of two 0.15/10 um units, and
    each branch-mirror device three 11.4/8 um units of four fingers, with the
    same area, so the same mismatch. A stack is not a single long device in
    this kit: its gate voltage at a given current is higher, so every copy
@@ -104,7 +92,7 @@ OTA tail kept divided in the low range.
    compared with the low range's transconductance, which must be divided by
    eight in either case. The tail is therefore still divided by the bias,
    and the leakage was removed at its sources instead. ota_gain is at least
-   55.0 dB at every corner in both ranges (ota_op).
+   53.7 dB at every corner in both ranges (ota_op).
 
 Wide single fingers leave the model's range.
    A PMOS of W = 105.6 um written as one finger carried a seventh of the
@@ -156,33 +144,26 @@ Start-up slewed through the VCO's floor and rang after lock.
    and a 2.5 us lag in the OTA's mirrors) reproduced these trends within
    25 us and was used to choose the variants; it is not kept.
 
-High-range step rang: the OTA's mirror pole.
+High-range step rings: the OTA's mirror pole.
    A current step at vctl that acts across R_Z (a bench source from zout
    into vctl, sized on a free-running VCO copy to move it by 5 %, the run
-   122 cycles long) settled in 61 cycles at tt (first opposite excursion
+   122 cycles long) settles in 61 cycles at tt (first opposite excursion
    22.4 %) and 73 at fast_hot (29.4 %) in the high range (``signoff sim
    signoff/funtick.toml step --corner tt --at low_range=0``, on the core of
    commit f8bde6c). The zero of R_Z·C_OUT cancels the vc pole and leaves
    nothing to pay for the OTA's lag: an AC run of the OTA (scratch deck on
-   the OTA harness, not kept) put its transconductance's -3 dB point at
+   the OTA harness, not kept) puts its transconductance's -3 dB point at
    62 kHz at tt and 53 kHz at fast_hot, set by the load diodes' nodes, which
-   carried 50 nA into three 86 um² gates each (the load, its output copy and
-   the assist's sense copy); that is a lag of about 6 cycles at tt and 8.5 at
-   fast_hot, since the pole does not follow F. The tail is now twice the
-   bias diode (200 nA, 25 nA in the low range) and the output and sense
-   copies are half the loads' width, so each load diode carries twice the
-   current into two thirds of the gate area and passes half of it on: the
-   -3 dB point moved to 131 kHz at tt and 110 kHz at fast_hot, the
-   transconductance changed by -9 % and the assist current by -4 % at tt.
-   The same step now settles in 41 cycles at tt (8.3 %), 22 at slow_cold
-   (4.0 %) and 45 at fast_hot (12.8 %). The offset sigma went from 0.628 to
-   0.664 mV in the high range (100 samples, ``signoff sim
-   signoff/funtick.toml mismatch --samples 100``), since the half-width
-   copies add mismatch, and the tail's extra 100 nA costs 0.12 uW.
-   Changing R_Z and C_OUT alone was tried first (three attempts, recorded
-   with the runs in the attempts for settle_high): it trades the high
-   range's damping against the low range's speed and could not meet both
-   with margin.
+   carry 50 nA into three 86 um² gates each (the load, its output copy and
+   the assist's sense copy); that is a lag of about 6 cycles at tt and 8.5
+   at fast_hot, since the pole does not follow F. R_Z and C_OUT alone trade
+   the high range's damping against the low range's speed (the first three
+   attempts for settle_high). A tail of twice the bias diode with the
+   output and sense copies at half the loads' width moved the pole to
+   131 kHz and met every step row at tt, slow_cold, fast_hot and the box
+   point ff, 85 °C, 1.08 V (attempt 4), but with it the tt lock run stopped with "timestep too
+   small" 42.3 us into its low range (node: a slice plate), so the core
+   keeps its OTA until that stop is traced.
 
 VCO and phase generator
 -----------------------

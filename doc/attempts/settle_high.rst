@@ -63,7 +63,7 @@ buys damping and C_OUT trades it against the low range's speed, so no choice
 of the two passives meets both ranges at fast_hot and at the box point with
 margin. The remaining cure is an OTA whose mirror poles lie well above the
 crossover at every corner (smaller load and mirror devices at the same
-offset, or a current that follows F), which attempt 4 below builds. Because
+offset, or a current that follows F), which attempt 4 below tries. Because
 attempts 2 and 3 each left a low-range step run that stops in ngspice, and
 that stop is not traced yet, the core keeps attempt 0's R_Z and C_OUT.
 
@@ -92,5 +92,15 @@ on the extracted core.
        assist's sense copies at half the loads' width (0.6/9 um units), so
        that the load diodes' pole moves from 62 to 131 kHz at tt (53 to
        110 kHz at fast_hot) at the same transconductance within 9 %
-     - slow_cold 22 and 4.0 %, tt 41 and 8.3 %, fast_hot 45 and 12.8 %
+     - slow_cold 22 and 4.0 %, tt 41 and 8.3 %, fast_hot 45 and 12.8 %;
+       low range 23, 19 and 21 cycles (excursions under 0.4 %); box point
+       ff, 85 °C, 1.08 V 50 and 9.6 % (low range 28); box point ss, -40 °C,
+       1.32 V high range 36 and 6.3 % (its post script run by hand, since
+       the deck's copy search of that run printed failed measures, which
+       the sign-off refuses; the low range was not finished). Offset sigma
+       0.664 mV (high range) and 0.926 mV (low range), 100 samples. In the
+       clean-clone CI run of commit 253c953 the lock run at tt stopped with
+       "timestep too small" 42.33 us into its low range (node: a slice
+       plate), so frequency_typical, power and range_ratio had no figure at
+       tt; the attempt is not kept until that stop is traced
 

@@ -90,11 +90,11 @@ step. The high range misses settle_high at fast_hot and at tt (three attempts in
 deviation of a period from a five-period moving average, which the accuracy's
 occasional 0.2 ns edge error sets (design notes).
 
-`make box` ran the step bench on the same core at the box points of the
-loop gain: at ff, 85 °C and 1.08 V the high range's run ends 64 cycles after
-the step with no settled figure (excursion 24.3 %), and the low range settled in 48 cycles without an opposite excursion; at ss, -40 °C and
-1.32 V the free-running VCO copy gave no clock edge, so the step could not be
-calibrated (`signoff sim tools/box.toml step`, commit 8d35e99).
+`make box` (the step bench at ff, 85 °C, 1.08 V and ss, -40 °C, 1.32 V) has
+not been run on this core with the present bench; on the OTA of the fourth
+attempt for settle_high it gave 50 and 28 cycles (high and low range) at the
+ff point and 36 cycles in the high range at the ss point (the recorded
+attempts for settle_high). This is listed in `signoff/pending`.
 
 Block rows met at every corner in that run: bias_startup,
 share_time_constant, lag_match, rref_residual, ota_input_headroom, ota_gain,
