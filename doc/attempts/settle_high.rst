@@ -86,7 +86,9 @@ on the extracted core.
      - High range, settle cycles and opposite excursion
    * - 0, present bench
      - none (the core of commit f8bde6c)
-     - tt 61 and 22.4 % (22.85 nA step), fast_hot 73 and 29.4 % (31.5 nA)
+     - tt 61 and 22.4 % (22.85 nA step), slow_cold 43 and 15.1 %, fast_hot 73
+       and 29.4 % (31.5 nA); low range 17, 18 and 21 cycles (excursions 3.9,
+       1.8 and 2.9 %), in the clean-clone CI run of commit bb1b28d
    * - 4
      - OTA tail twice the bias diode (200 nA), the output copies and the
        assist's sense copies at half the loads' width (0.6/9 um units), so

@@ -46,8 +46,10 @@ capacitance, and the other blocks as schematics.
 ## Results
 
 Every figure below comes from the sign-off run of the clean-clone `bash
-.ci/run` of 2026-12-24 at 21:56 (commit 45977a1, `signoff run
-signoff/funtick.toml`), in which every whole-circuit bench ran the core as
+.ci/run` of 2026-12-25 at 11:52 (commit bb1b28d, `signoff run
+signoff/funtick.toml`); apart from the step rows, which come from the present
+step bench, each is the same as in the run of 2026-12-24 at 21:56 (commit
+45977a1). In that run every whole-circuit bench ran the core as
 Magic extracts it from its drawing (source: extracted), and the other blocks
 as schematics. Every binding row is judged there at every corner that it
 names. Rows not met, and rows whose run did not give a figure, are listed in
@@ -68,10 +70,10 @@ simulated with mismatch.
 | Start-up, ramp and enable cases (us) | at most 100 | 65.25, 58.36 | 80.02, 70.87 | 65.42, 63.18 |
 | Start-up peak frequency, ramp and enable cases (kHz) | | 3818, 3837 | 3539, 3531 | 4381, 4441 |
 | Bias start-up, enable case (us) | at most 50 | 1.16 | 1.40 | 1.06 |
-| Settle, high range (cycles) | at most 60 | missed (48 with the 10 MΩ injection into ictl) | 47 | more than 64 cycles (the run ends there), not met |
-| Excursion, high range (%) | at most 30 | 17.4 | 11.9 | 24.6 |
-| Settle, low range (cycles) | at most 60 | 32 | 43 | 34 |
-| Excursion, low range (%) | at most 30 | 0 | 0 | 0 |
+| Settle, high range (cycles) | at most 60 | 61, not met | 43 | 73, not met |
+| Excursion, high range (%) | at most 30 | 22.4 | 15.1 | 29.4 |
+| Settle, low range (cycles) | at most 60 | 17 | 18 | 21 |
+| Excursion, low range (%) | at most 30 | 3.9 | 1.8 | 2.9 |
 | Mismatch error, 3σ over both ranges, 100 samples each (%) | ±1.5 | -1.186 to +0.928 | | |
 | OTA offset σ, high and low range (mV, stretch) | at most 1 | 0.631, 0.879 | | |
 | Start-up, low range (us, the project's row, tt in CI) | at most 800 | no figure: the run stops at 330.2 us | | |
@@ -85,7 +87,8 @@ has not been run at those points; the two closed-loop figures that exist,
 whole runs of the closed-loop drift deck of commit 857fe80 on the core of
 commit b83d18d, before its lift node and shielded routing. The settle and excursion figures are the step bench's, which
 starts every corner from its near-lock state and waits for lock before the
-step. The high range misses settle_high at fast_hot and at tt (three attempts in
+step. With the present bench (a current step at vctl across R_Z, 122 cycles after
+the step) the high range misses settle_high at tt and fast_hot (four attempts in
 `doc/attempts/settle_high.rst`). The peak period scatter is the largest
 deviation of a period from a five-period moving average, which the accuracy's
 occasional 0.2 ns edge error sets (design notes).
@@ -253,33 +256,31 @@ against a runaway run, at least twice the longest run measured.
 
 | Bench | Runs (corners) | Simulated time of one run | One run at tt (s) | All runs (s) |
 |---|---|---|---|---|
-| lock | 3 (tt, slow_cold, fast_hot), both ranges a run | 25 us high range, 150 us low range | 378 | 1183 |
-| startup | 3, two cases a run | ramp and enable cases to about 95 to 120 us, ended once the tail agrees | 1509 | 4603 |
-| step | 6 (three corners, two ranges) | copy search about 40 cycles, loop about 40 cycles to lock and at most 64 after the step | 375 (high range), 529 (low range) | 3061 |
-| drift | 24 (three corners, two ranges, four points) | the detector's null at the point and at 1.2 V and 27 °C, seven cycles a null | 52 | 1225 |
-| mismatch | 200 (tt, 100 samples a range) | operating points | 1 | 1254 |
-| null | 3 | seven cycles a range | 55 | 180 |
-| startup_low | 1 (tt) | up to its stop at 330 us | 458 | 458 |
-| soc_start | 1 (tt) | up to its stop at 19.3 us | 90 | 90 |
-| review_duty, vco_tune, phases_timing | 2 each (tt, both ranges) | block transients | 136, 77, 17 | 509 |
-| bias_start, leakage, mirror_ratio, ota_*, review_switch, rref_tc | 3 to 6 each | operating points and short transients | 0 to 5 | 68 |
-| funtick_core.toml (DRC, LVS, extraction, core_null) | 3 core_null runs, on two cores beside the rest | seven cycles a range | 56 | 195 (core_null) |
+| lock | 3 (tt, slow_cold, fast_hot), both ranges a run | 25 us high range, 150 us low range | 730 | 2173 |
+| startup | 3, two cases a run | ramp and enable cases to about 95 to 120 us, ended once the tail agrees | 2696 | 8156 |
+| step | 6 (three corners, two ranges) | copy search about 30 to 40 cycles of the VCO alone, loop 24 to 40 cycles to lock and 122 after the step | 1145 (high range) | 9098 |
+| drift | 24 (three corners, two ranges, four points) | the detector's null at the point and at 1.2 V and 27 °C, seven cycles a null | 87 | 2318 |
+| mismatch | 200 (tt, 100 samples a range) | operating points | 2 | 1636 |
+| null | 3 | seven cycles a range | 106 | 343 |
+| startup_low | 1 (tt) | up to its stop at 330 us | 918 | 918 |
+| soc_start | 1 (tt) | up to its stop at 19.3 us | 169 | 169 |
+| review_duty, vco_tune, phases_timing | 2 each (tt, both ranges) | block transients | 317, 132, 34 | 969 |
+| bias_start, leakage, mirror_ratio, ota_*, review_switch, rref_tc | 3 to 6 each | operating points and short transients | 0 to 11 | 110 |
 
-Three clean-clone `.ci/run`s were timed with `/usr/bin/time -v` (user and
-system time of every process that they started), each with an empty HOME, on
-the same benches with the same figures. The run of 22:52 (commit ab4439f,
-the last, SIGNOFF OPEN and PASS) took 28 min 34 s on eight cores and 179
-single-core minutes. The run of 21:14 (commit 8d35e99; SIGNOFF FAIL only
-because startup_low's stop was not yet in `signoff/pending`) took 30 min 21 s
-and 188 minutes, and the run of 21:56 (commit 45977a1, the one named under
-Results) 35 min 19 s and 211 minutes, with a step run of `make box` sharing
-the machine for its first five minutes. The aims are 30 minutes on eight
-cores and 200 single-core minutes, so the measured spread reaches past them,
-and the model bench of the next step needs about 20 minutes more; this is
-listed in `signoff/pending` (ci_time).
-The step runs' copy search and lock wait (about a third of each step run)
-and the start-up runs' tails are where the time can come from. The start-up
-run at fast_hot, 20 to 25 minutes on one core, sets the run's length.
+The clean-clone `.ci/run` of 2026-12-25 at 11:52 (commit bb1b28d, SIGNOFF
+OPEN and PASS, empty HOME, `/usr/bin/time -v`, user and system time of every
+process that it started) took 61 min 9 s on eight cores and 430 single-core
+minutes. The machine was slower that day: the benches that did not change
+(drift, lock, null, startup, review_duty) took 1.8 to 1.9 times their spans
+in the run of 2026-12-24 at 21:56 (35 min 19 s and 211 single-core minutes),
+where the whole run of 22:52 (commit ab4439f) took 28 min 34 s and 179
+minutes. The step bench, now 122 cycles after each step, took 9098 s against
+3061 s, about 1.6 times its old share after that factor. Against the aims of
+30 minutes on eight cores and 200 single-core minutes the run is over on
+both, and the model bench of the next step needs about 20 minutes more;
+this is listed in `signoff/pending` (ci_time). The start-up runs (42 to 48
+minutes each on that machine) and the low-range step runs (29 to 35 minutes)
+set the run's length.
 
 The stacks that neither matching nor the drawing needs are single devices
 again (the VCO's reference and the bias start-up pull-up). The cells hold 246
