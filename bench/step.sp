@@ -78,7 +78,7 @@ let t_reference = 0
 let t_copy_step = 0
 let moved = 0
 let edges = 0
-* 22.8 nA moved the copy by 5.0 % at tt in the high range
+* 22.85 nA moved the copy by 5.0 % at tt in the high range (clean-clone CI run of commit bb1b28d)
 let probe = 20n
 let amplitude = 0
 let final = 0

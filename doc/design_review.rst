@@ -381,6 +381,6 @@ Review of the corners and drawn-core work
      - A 5 % current step at vctl across R_Z settles in 61 (tt) and 73
        (fast_hot) cycles.
      - high
-     - A faster OTA mirror met every step row, but the tt lock run stopped;
-       not kept.
+     - A faster OTA mirror met the step rows at the CI corners, but the tt
+       lock run stopped; not kept.
      - Step bench at every corner in CI.

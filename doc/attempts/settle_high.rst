@@ -93,7 +93,10 @@ on the extracted core.
      - OTA tail twice the bias diode (200 nA), the output copies and the
        assist's sense copies at half the loads' width (0.6/9 um units), so
        that the load diodes' pole moves from 62 to 131 kHz at tt (53 to
-       110 kHz at fast_hot) at the same transconductance within 9 %
+       110 kHz at fast_hot) at the same transconductance within 9 %; runs
+       on the tree of commit 253c953 (box points by ``signoff sim
+       tools/box.toml step``), offset from a copy of the mismatch bench on
+       that OTA
      - slow_cold 22 and 4.0 %, tt 41 and 8.3 %, fast_hot 45 and 12.8 %;
        low range 23, 19 and 21 cycles (excursions under 0.4 %); box point
        ff, 85 °C, 1.08 V 50 and 9.6 % (low range 28); box point ss, -40 °C,
