@@ -18,7 +18,6 @@ set num_threads=1
 save v(clk) v(clk_copy) v(xdut.xcore.vr) v(copy_top) i(vcap_copy)
 let slices = 1 + 7*range_cs
 let lock_factor = drift_factor_high + range_cs*(drift_factor_low - drift_factor_high)
-let largest = edge_step + range_cs*(edge_step_low - edge_step)
 let t_stop = 60u + range_cs*190u
 let cycle = slices/2meg
 let t_copy = 6*cycle
@@ -83,12 +82,12 @@ while pass < 2
   while done < 1
     if count = 0
       alter vcopy_control dc=$&x0
-      tran $&edge_step $&t_first 0 $&largest
+      tran $&edge_step $&t_first 0 $&edge_step
       meas tran v_r avg v(xdut.xcore.vr) from=$&t_settled to=$&t_first
       let vr_found = v_r
     else
       alter vcopy_control dc=$&x1
-      tran $&edge_step $&t_copy 0 $&largest
+      tran $&edge_step $&t_copy 0 $&edge_step
     end
 
     * a copy too slow for the window keeps this low figure
@@ -130,7 +129,7 @@ while pass < 2
   end
   alter vcopy_supply dc=0
   alter vcopy_range dc=0
-  tran $&edge_step $&t_stop 0 $&largest
+  tran $&edge_step $&t_stop 0 $&edge_step
   if pass = 0
     wrdata drift_point.txt v(clk)
   else

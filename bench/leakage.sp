@@ -46,6 +46,10 @@ vrcopy rcopy 0 dc {v_r}
 
 .control
 set num_threads=1
+* an operating point that newton misses falls back to a transient op, whose default 10 us ends
+* before the low-range loads have charged, so it runs for 1 ms (at slow_cold in the low range every
+* point falls back, and after 10 us the ota sat off its balance by nanoamperes)
+optran 1 1 1 1u 1m 0
 let v_high = vdd_cs
 let v_share_b = range_cs*vdd_cs
 let v_reset_b = (1 - range_cs)*vdd_cs

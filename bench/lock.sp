@@ -20,7 +20,7 @@ tran 2n $&stop_high 0 $&edge_step
 wrdata lock_high.txt v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
 alterparam low_range=1
 reset
-tran 16n $&stop_low 0 $&edge_step_low
+tran 16n $&stop_low 0 $&edge_step
 wrdata lock_low.txt v(clk) i(vsupply) v(xdut.xcore.hold2_c) v(xdut.xcore.hold2_r)
 echo "stop_high_s = $&stop_high"
 echo "stop_low_s = $&stop_low"

@@ -26,7 +26,7 @@ while index < span / segment
   stop when time = $&pause
   let index = index + 1
 end
-tran 16n $&span 0 $&edge_step_low uic
+tran 16n $&span 0 $&edge_step uic
 
 * one segment at a time, until the last two windows of cycles agree at two pauses in a row,
 * because at a single pause a slow ring can be turning and its two windows agree by chance

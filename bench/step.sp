@@ -57,7 +57,6 @@ end
 * every vector is made before the first analysis, so that it lives in the const plot through
 * the reset
 let half = vdd_cs/2
-let largest = edge_step + low_cs*(edge_step_low - edge_step)
 let cycle = 1/f_lock_cs
 let trial = 10*cycle
 let t_pause = 12*cycle
@@ -72,6 +71,8 @@ let count = 0
 let mode = 0
 let done = 0
 let stopped = 0
+* a resume that ends before its stop time means the transient stopped; the stop time enters the
+* stop command with six digits, so a run that reached it may end up to 5e-6 of it early
 let t_now = 0
 let f_reference = 0
 let t_reference = 0
@@ -102,7 +103,7 @@ let t_stop = (cycles_before + cycles_after + 1)*cycle
 * pause leaves every loop, since a later resume would start a new transient from zero
 save v(clk)
 stop when time > $&t_pause
-tran $&edge_step $&t_copy 0 $&largest
+tran $&edge_step $&t_copy 0 $&edge_step
 while mode < 4
   * the rising edges after from are counted first, so that a copy too slow for six edges in the
   * window reads 0 Hz instead of failing a meas
@@ -186,7 +187,7 @@ while mode < 4
     stop when time > $&t_pause
     resume
     let t_now = time[length(time) - 1]
-    if t_now < t_pause
+    if t_now < t_pause*(1 - 1e-5)
       let stopped = 1
       let mode = 4
     end
@@ -211,7 +212,7 @@ let t_pause = 24*cycle
 let done = stopped
 stop when time > $&t_pause
 if stopped < 1
-  tran $&edge_step $&t_stop 0 $&largest
+  tran $&edge_step $&t_stop 0 $&edge_step
 end
 while done < 1
   let from = t_pause - 17.5*cycle
@@ -240,7 +241,7 @@ while done < 1
     stop when time > $&t_pause
     resume
     let t_now = time[length(time) - 1]
-    if t_now < t_pause
+    if t_now < t_pause*(1 - 1e-5)
       let stopped = 1
       let done = 1
     end

@@ -20,15 +20,16 @@ OTA transconductance sized a thousand times too small.
    and the gate tunnelling of its 250 um² pull-up mirror, drawn into the diode
    side only, gave a built-in offset of 3 mV in the high range and 12 mV in the
    low range.
-   It was replaced by a plain symmetrical OTA with a 100 nA tail and unity
-   output mirrors (1.5 uS at tt in the high range, 0.20 uS in the low range).
+   It was replaced by a plain symmetrical OTA, now with a 200 nA tail and
+   output mirrors of ratio 1/2 (1.4 uS at tt in the high range, 0.20 uS in
+   the low range; the entry on the high-range step gives the reason).
 
 Long NMOS devices have almost no threshold.
    The kit's long-channel NMOS conducts about 20 nA per square at
    V_GS = 0.1 V (gm/ID tables, L = 10 um), so OTA loads of 50 um² at the
    low-range bias sat at V_GS of 16 mV at fast_hot (DC sweep) and the mirrors copying them
-   failed. The loads and their copies are now long and narrow (W/L = 0.017),
-   which keeps V_GS above 0.1 V at fast_hot in the low range. At
+   failed. The loads are now long and narrow (W/L = 0.017, their copies
+   half as wide), which keeps V_GS above 0.1 V at fast_hot in the low range. At
    W = 0.6 um and L = 36 um the loads still set most of the offset (sigma
    0.75 mV high range, 0.94 mV low range, 20 samples), so they were doubled in
    both dimensions to 1.2 um by 72 um (0.46 mV and 0.56 mV; mismatch bench at
@@ -38,8 +39,8 @@ Systematic OTA offset from the turn-round mirror.
    The copy of the right-hand load ran at 0.7 V of V_DS against 0.14 V on its
    diode and carried a third more current, a systematic offset of 5 mV (DC sweep). A
    cascode on the copy, biased like the output cascode, brings its drain to
-   the loads' voltage, and the balance error fell to 0.4 mV at tt (ota_range
-prints it as balance_na, 0.64 nA at 1.57 uS).
+   the loads' voltage, and the balance error fell to 0.3 mV at tt (ota_range
+prints it as balance_na, 0.47 nA at 1.44 uS).
 
 Assist leakage through an NMOS output mirror.
    The first pull-down assist drove a wide NMOS at out from a node held 20 mV
@@ -65,20 +66,31 @@ Idle assist leakage into vctl and zout at 85 C.
    this kit. In the low range at fast_hot the leakage bench now gives
    +32 pA into vctl and -43 pA into zout, +0.055 % and -0.072 % of F.
 
+Leakage bench on a transient operating point.
+   With the OTA's tail at 200 nA, every operating point of the leakage bench
+   at slow_cold in the low range missed Newton, gmin and source stepping and
+   fell back to ngspice's transient op, whose default 10 us ends before the
+   low-range loads have charged: vctl read -6.76 nA and the holds up to
+   0.22 nA, a wrong state (``signoff sim signoff/funtick.toml leakage
+   --corner slow_cold --at low_range=1``). The bench now runs its fallback
+   transient op for 1 ms, as the OTA benches do, and reads -83 pA at vctl and
+   under 1 pA on the holds there.
+
 Sense copies shorter than the loads.
    The assist's sense devices were first single 0.15/9 um NMOS with the
    loads' W/L. At fast_hot a single unit carried twice the current of the
    eight-unit load stack, and 3.5 times at the low range's 6.25 nA, so both
    assists idled half on and the OTA's transconductance read 14.3 uS in the
    high range (ota_op). Four 0.6/9 um units still idled on at slow_cold in the
-   low range, where the gain fell to 45 dB. The sense devices are now exact
-   copies of the load stack, and the boost ratio was raised from 8 to 12 to
-   keep the assist current above 0.2 uA at 100 mV (0.23 uA at fast_hot,
+   low range, where the gain fell to 45 dB. The sense devices are now stacks
+   of eight units like the loads (half their width, like the output copies),
+   and the boost ratio was raised from 8 to 12 to
+   keep the assist current above 0.2 uA at 100 mV (0.25 uA at fast_hot,
    ota_assist).
 
 Devices longer than 10 um.
-   The OTA's 1.2/72 um loads, turn and output copies are now stacks of eight
-   1.2/9 um units, the cascode diodes stacks of two 0.15/10 um units, and
+   The OTA's 1.2/72 um loads are now stacks of eight 1.2/9 um units and its
+   0.6/72 um turn, output and sense copies stacks of eight 0.6/9 um units, the cascode diodes stacks of two 0.15/10 um units, and
    each branch-mirror device three 11.4/8 um units of four fingers, with the
    same area, so the same mismatch. A stack is not a single long device in
    this kit: its gate voltage at a given current is higher, so every copy
@@ -92,7 +104,7 @@ OTA tail kept divided in the low range.
    compared with the low range's transconductance, which must be divided by
    eight in either case. The tail is therefore still divided by the bias,
    and the leakage was removed at its sources instead. ota_gain is at least
-   53.7 dB at every corner in both ranges (ota_op).
+   55.0 dB at every corner in both ranges (ota_op).
 
 Wide single fingers leave the model's range.
    A PMOS of W = 105.6 um written as one finger carried a seventh of the
@@ -144,26 +156,33 @@ Start-up slewed through the VCO's floor and rang after lock.
    and a 2.5 us lag in the OTA's mirrors) reproduced these trends within
    25 us and was used to choose the variants; it is not kept.
 
-High-range step rings: the OTA's mirror pole.
+High-range step rang: the OTA's mirror pole.
    A current step at vctl that acts across R_Z (a bench source from zout
    into vctl, sized on a free-running VCO copy to move it by 5 %, the run
-   122 cycles long) settles in 61 cycles at tt (first opposite excursion
+   122 cycles long) settled in 61 cycles at tt (first opposite excursion
    22.4 %) and 73 at fast_hot (29.4 %) in the high range (``signoff sim
    signoff/funtick.toml step --corner tt --at low_range=0``, on the core of
    commit f8bde6c). The zero of R_Z·C_OUT cancels the vc pole and leaves
    nothing to pay for the OTA's lag: an AC run of the OTA (scratch deck on
-   the OTA harness, not kept) puts its transconductance's -3 dB point at
+   the OTA harness, not kept) put its transconductance's -3 dB point at
    62 kHz at tt and 53 kHz at fast_hot, set by the load diodes' nodes, which
-   carry 50 nA into three 86 um² gates each (the load, its output copy and
-   the assist's sense copy); that is a lag of about 6 cycles at tt and 8.5
-   at fast_hot, since the pole does not follow F. R_Z and C_OUT alone trade
-   the high range's damping against the low range's speed (the first three
-   attempts for settle_high). A tail of twice the bias diode with the
-   output and sense copies at half the loads' width moved the pole to
-   131 kHz and met every step row at tt, slow_cold, fast_hot and the box
-   point ff, 85 °C, 1.08 V (attempt 4), but with it the tt lock run stopped with "timestep too
-   small" 42.3 us into its low range (node: a slice plate), so the core
-   keeps its OTA until that stop is traced.
+   carried 50 nA into three 86 um² gates each (the load, its output copy and
+   the assist's sense copy); that is a lag of about 6 cycles at tt and 8.5 at
+   fast_hot, since the pole does not follow F. The tail is now twice the
+   bias diode (200 nA, 25 nA in the low range) and the output and sense
+   copies are half the loads' width, so each load diode carries twice the
+   current into two thirds of the gate area and passes half of it on: the
+   -3 dB point moved to 131 kHz at tt and 110 kHz at fast_hot, the
+   transconductance changed by -9 % and the assist current by -4 % at tt.
+   The same step now settles in 41 cycles at tt (8.3 %), 22 at slow_cold
+   (4.0 %) and 45 at fast_hot (12.8 %). The offset sigma went from 0.628 to
+   0.664 mV in the high range (100 samples, ``signoff sim
+   signoff/funtick.toml mismatch --samples 100``), since the half-width
+   copies add mismatch, and the tail's extra 100 nA costs 0.12 uW.
+   Changing R_Z and C_OUT alone was tried first (three attempts, recorded
+   with the runs in the attempts for settle_high): it trades the high
+   range's damping against the low range's speed and could not meet both
+   with margin.
 
 VCO and phase generator
 -----------------------
@@ -287,7 +306,10 @@ Low-range start-up run stopping at tt.
    reference. The low-range stops met so far (this one and the two step runs
    of the damping attempts) all come with the low range's 8 ns largest step;
    a test copy with 4 ns was started and stopped unfinished to free the
-   machine. The runaway device has not been traced, and the row is pending.
+   machine. The lock run's stop at 42.3 us was later traced to that step
+   (entry below), and with 2 ns the startup_low run at tt runs to its end at
+   360 us, its figure 153.68 us (``signoff sim signoff/funtick.toml
+   startup_low --corner tt``, OTA of the high-range step fix).
 
 Step runs that started off lock.
    The first step deck that ran whole started the loop from its own column
@@ -428,9 +450,32 @@ Whole-circuit CPU time.
    0.0010 % and 0.0006 % at tt, the figures of the gear runs. With a 16 ns
    largest step in the low range the lock run on the extracted core stopped
    at 139.9 us at tt ("timestep too small" at 2e-20 s) and the low-range
-   step run at 91.5 us (in the copy's phase generator). With 8 ns the lock
-   run ran to the end, so the low range keeps 8 ns. Every whole-circuit
-   deck uses this accuracy through ``bench/accuracy.inc``.
+   step run at 91.5 us (in the copy's phase generator). The low range now
+   has the high range's 2 ns (see the entry on the low-range lock stop at
+   42.3 us). Every whole-circuit deck uses this accuracy through
+   ``bench/accuracy.inc``.
+
+The low-range lock run stopped at 42.3 us: a step across a clock edge.
+   With the OTA of the high-range step fix, the lock run at tt stopped with
+   "timestep too small" 42.33 us into its low range, naming a slice plate of
+   the core. A test copy of the kit's PSP library that reports every
+   evaluation with a terminal outside -0.6 to 1.9 V or a residual that is
+   not finite (a wrapper around the kit's psp103.osdi, search only, not
+   kept) found the first bad iterate in the VCO's output buffer: a 5.5 ns
+   step, taken at the 8 ns largest step from the flat low part of clk
+   across its rising edge, put the gate of the last buffer stage at -1.8 V in
+   its first Newton iteration, the phase generator's nodes followed to
+   2.2 kV and the evaluations to NaN, which every shorter retry inherited.
+   The core was not involved. Over the whole run such iterates are common:
+   on the same low-range deck cut to 150 us the wrapper counted 843
+   evaluations beyond 10 V with a largest step of 4 ns (worst 95 V, 608 CPU
+   s) and 515 with 2 ns (worst 29 V, 852 s); 8 ns had reached 141 V before
+   its stop. The high range at 2 ns reaches 56 V in 25 us and has run every
+   bench without a stop. The low range now has the same 2 ns largest step,
+   and the lock run at tt runs to its end (1982.03 and 247.747 kHz,
+   ``signoff sim signoff/funtick.toml lock --corner tt``). A low-range
+   whole-circuit microsecond costs about 1.9 times as much as at 8 ns (201
+   against 106 CPU s for the first 43 us of that deck).
 
 Whole-circuit accuracy chosen by edge error.
    The whole-circuit budget of CI cannot hold every binding row at every

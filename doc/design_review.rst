@@ -366,8 +366,8 @@ Review of the corners and drawn-core work
        2/3 R_REF with C_OUT at 48 or 44 pF took fast_hot to 58 and 61
        cycles, but each left a low-range step run that stops in ngspice,
        so the core keeps R_Z at half an R_REF and C_OUT at 40 pF; three
-       attempts are recorded in ``doc/attempts/settle_high.rst``; row 29
-       has the present bench.
+       attempts are recorded in ``doc/attempts/settle_high.rst``, and row 29
+       gives the fix.
      - ``settle_high``, ``settle_low``, ``excursion_high`` and
        ``excursion_low`` at every corner in CI, and ``make box`` at ff,
        85 °C, 1.08 V and ss, -40 °C, 1.32 V.
@@ -378,9 +378,8 @@ Review of the corners and drawn-core work
      - Those figures are written as unsettled or missed.
      - README results and ``signoff/pending``.
    * - 29
-     - A 5 % current step at vctl across R_Z settles in 61 (tt) and 73
+     - A 5 % current step at vctl across R_Z settled in 61 (tt) and 73
        (fast_hot) cycles.
      - high
-     - A faster OTA mirror met the step rows at the CI corners, but the tt
-       lock run stopped; not kept.
-     - Step bench at every corner in CI.
+     - Tail doubled, OTA copies half-width: mirror pole 62 to 131 kHz.
+     - Step bench at every corner in CI; ``make box``.

@@ -359,8 +359,10 @@ def core_devices():
         "discharge": mos("nmos", 0.15, 0.13),
         "discharge_hold": mos("pmos", 0.15, 0.13),
         "ota_bias": mos("pmos", 32, 2, 4),
+        "ota_tail": mos("pmos", 64, 2, 8),
         "ota_input": mos("pmos", 10, 4),
         "ota_load": mos("nmos", 1.2, 9),
+        "ota_copy_n": mos("nmos", 0.6, 9),
         "ota_cascode_n": mos("nmos", 8, 0.5),
         "ota_mirror_p": mos("pmos", 4, 8),
         "ota_cascode_p": mos("pmos", 8, 1),
@@ -447,7 +449,7 @@ def ota_p_row(kit, names):
     row = Row("ota_p")
     row.nwell = True
     devices = [("ota_bias", "iota", "iota", "vdd"), ("logic_p", "iota", "enable", "vdd"),
-               ("ota_bias", "tail", "iota", "vdd")]
+               ("ota_tail", "tail", "iota", "vdd")]
     devices += [("ota_input", "left", "hold2_c", "tail") if side == "a" else ("ota_input", "right", "hold2_r", "tail")
                 for side in "abbabaab"]
     devices += [("ota_mirror_p", "turn", "turn", "vdd"), ("ota_mirror_p", "up", "turn", "vdd"),
@@ -478,8 +480,8 @@ def ota_n_rows(kit, names):
     place_taps(kit, first, names["ptap"], "vss")
 
     second = Row("ota_n2")
-    devices = [("ota_load", "turn_low", "right", "vss", 8), ("ota_load", "down", "left", "vss", 8),
-               ("ota_load", "raise", "right", "vss", 8), ("ota_load", "drop", "left", "vss", 8)]
+    devices = [("ota_copy_n", "turn_low", "right", "vss", 8), ("ota_copy_n", "down", "left", "vss", 8),
+               ("ota_copy_n", "raise", "right", "vss", 8), ("ota_copy_n", "drop", "left", "vss", 8)]
     x = place_devices(kit, second, names, 0.0, devices)
     place_switches(kit, second, names, x + 2.0)
     place_taps(kit, second, names["ptap"], "vss")

@@ -63,9 +63,10 @@ buys damping and C_OUT trades it against the low range's speed, so no choice
 of the two passives meets both ranges at fast_hot and at the box point with
 margin. The remaining cure is an OTA whose mirror poles lie well above the
 crossover at every corner (smaller load and mirror devices at the same
-offset, or a current that follows F), which attempt 4 below tries. Because
-attempts 2 and 3 each left a low-range step run that stops in ngspice, and
-that stop is not traced yet, the core keeps attempt 0's R_Z and C_OUT.
+offset, or a current that follows F), which attempt 4 below tries, and the
+core keeps attempt 0's R_Z and C_OUT. The stops that attempts 2 and 3 left
+came in low-range step runs at the 8 ns largest step, where the traced stop
+of attempt 4 also came from; attempts 2 and 3 were not rerun at 2 ns.
 
 Current step at vctl across R_Z
 -------------------------------
@@ -107,5 +108,9 @@ on the extracted core.
        clean-clone CI run of commit 253c953 the lock run at tt stopped with
        "timestep too small" 42.33 us into its low range (node: a slice
        plate), so frequency_typical, power and range_ratio had no figure at
-       tt; the attempt is not kept until that stop is traced
+       tt. That stop was traced to a Newton iterate in the VCO's output
+       buffer, in an 8 ns step across a clk edge (design notes, "The
+       low-range lock run stopped at 42.3 us"); with the low range's largest
+       step at 2 ns, as in the high range, the lock run at tt ran to its end,
+       and the attempt is kept
 
