@@ -64,7 +64,9 @@ Idle assist leakage into vctl and zout at 85 C.
    much there as boost_up does at zout. A first try with an L = 1 um NMOS
    mirror leaked 4.6 nA at fast_hot, since a longer lv NMOS leaks more in
    this kit. In the low range at fast_hot the leakage bench now gives
-   +32 pA into vctl and -43 pA into zout, +0.055 % and -0.072 % of F.
+   +5.2 pA into vctl and -0.07 pA into zout, +0.008 % and -0.0001 % of F
+   (clean-clone CI run of 2026-12-25 at 15:18, on the OTA with the 200 nA
+   tail).
 
 Leakage bench on a transient operating point.
    With the OTA's tail at 200 nA, every operating point of the leakage bench
@@ -175,10 +177,11 @@ High-range step rang: the OTA's mirror pole.
    -3 dB point moved to 131 kHz at tt and 110 kHz at fast_hot, the
    transconductance changed by -9 % and the assist current by -4 % at tt.
    The same step now settles in 41 cycles at tt (8.3 %), 22 at slow_cold
-   (4.0 %) and 45 at fast_hot (12.8 %). The offset sigma went from 0.628 to
-   0.664 mV in the high range (100 samples, ``signoff sim
-   signoff/funtick.toml mismatch --samples 100``), since the half-width
-   copies add mismatch, and the tail's extra 100 nA costs 0.12 uW.
+   (4.0 %) and 45 at fast_hot (12.8 %) in the high range, and in 19, 24 and
+   21 cycles in the low range (clean-clone CI run of 2026-12-25 at 15:18). The
+   offset sigma went from 0.631 to 0.667 mV in the high range (100 samples,
+   the CI runs of 11:52 and 15:18 that day), since the half-width copies add
+   mismatch, and the power at tt from 10.10 to 10.24 uW.
    Changing R_Z and C_OUT alone was tried first (three attempts, recorded
    with the runs in the attempts for settle_high): it trades the high
    range's damping against the low range's speed and could not meet both
@@ -306,8 +309,8 @@ Low-range start-up run stopping at tt.
    reference. The low-range stops met so far (this one and the two step runs
    of the damping attempts) all come with the low range's 8 ns largest step;
    a test copy with 4 ns was started and stopped unfinished to free the
-   machine. The lock run's stop at 42.3 us was later traced to that step
-   (entry below), and with 2 ns the startup_low run at tt runs to its end at
+   machine. A later stop of the lock run, at 42.3 us, was traced to an
+   8 ns step across a clk edge (entry below), and with 2 ns the startup_low run at tt runs to its end at
    360 us, its figure 153.68 us (``signoff sim signoff/funtick.toml
    startup_low --corner tt``, OTA of the high-range step fix).
 

@@ -112,5 +112,10 @@ on the extracted core.
        buffer, in an 8 ns step across a clk edge (design notes, "The
        low-range lock run stopped at 42.3 us"); with the low range's largest
        step at 2 ns, as in the high range, the lock run at tt ran to its end,
-       and the attempt is kept
+       and the attempt is kept. The clean-clone CI run of 2026-12-25 at
+       15:18 (commit 0ade299) gave tt 41 (8.3 %), slow_cold 22 (4.0 %) and
+       fast_hot 45 (12.8 %) in the high range and 19, 24 and 21 cycles in
+       the low range, offset sigma 0.667 and 0.931 mV; ``make box`` on the
+       same benches gave 50 (9.6 %) and 29 cycles at ff, 85 °C, 1.08 V and
+       36 (6.3 %) and 19 cycles at ss, -40 °C, 1.32 V
 

@@ -46,10 +46,8 @@ capacitance, and the other blocks as schematics.
 ## Results
 
 Every figure below comes from the sign-off run of the clean-clone `bash
-.ci/run` of 2026-12-25 at 11:52 (commit bb1b28d, `signoff run
-signoff/funtick.toml`); apart from the step rows, which come from the present
-step bench, each is the same as in the run of 2026-12-24 at 21:56 (commit
-45977a1). In that run every whole-circuit bench ran the core as
+.ci/run` of 2026-12-25 at 15:18 (commit 0ade299, `signoff run
+signoff/funtick.toml`). In that run every whole-circuit bench ran the core as
 Magic extracts it from its drawing (source: extracted), and the other blocks
 as schematics. Every binding row is judged there at every corner that it
 names. Rows not met, and rows whose run did not give a figure, are listed in
@@ -59,25 +57,25 @@ simulated with mismatch.
 
 | Figure | Specification | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| High-range frequency (kHz) | 1940 to 2060 at tt, 1500 to 2700 | 1981.10 | 1617.55 | 2462.21 |
-| Low-range frequency (kHz) | | 247.735 | 202.330 | 307.925 |
-| Range ratio | 7.96 to 8.04 | 7.9968 | 7.9946 | 7.9961 |
-| Power, high range (uW) | at most 20 at tt | 10.10 | 5.87 | 15.28 |
-| Peak period scatter after lock, high and low range (%) | | 0.082, 0.012 | 0.039, 0.037 | 0.017, 0.058 |
-| Drift, high range, over the 4 supply and temperature points (%) | ±1.5 | -0.286 to -0.147 | -0.426 to -0.035 | -0.341 to -0.049 |
-| Drift, low range (%) | ±1.5 | -0.270 to -0.117 | -0.403 to -0.015 | -0.345 to -0.023 |
-| Null against lock, high and low range (%) | within ±0.1 (goals) | +0.003, +0.014 | -0.004, +0.016 | +0.020, +0.019 |
-| Start-up, ramp and enable cases (us) | at most 100 | 65.25, 58.36 | 80.02, 70.87 | 65.42, 63.18 |
-| Start-up peak frequency, ramp and enable cases (kHz) | | 3818, 3837 | 3539, 3531 | 4381, 4441 |
+| High-range frequency (kHz) | 1940 to 2060 at tt, 1500 to 2700 | 1982.03 | 1617.83 | 2464.51 |
+| Low-range frequency (kHz) | | 247.747 | 202.421 | 308.006 |
+| Range ratio | 7.96 to 8.04 | 8.0002 | 7.9924 | 8.0015 |
+| Power, high range (uW) | at most 20 at tt | 10.24 | 5.93 | 15.52 |
+| Peak period scatter after lock, high and low range (%) | | 0.021, 0.007 | 0.048, 0.003 | 0.026, 0.002 |
+| Drift, high range, over the 4 supply and temperature points (%) | ±1.5 | -0.308 to -0.122 | -0.431 to -0.020 | -0.357 to -0.025 |
+| Drift, low range (%) | ±1.5 | -0.261 to -0.108 | -0.375 to -0.011 | -0.319 to -0.005 |
+| Null against lock, high and low range (%) | within ±0.1 (goals) | -0.005, +0.011 | -0.001, +0.013 | +0.036, +0.021 |
+| Start-up, ramp and enable cases (us) | at most 100 | 46.86, 38.10 | 65.83, 56.52 | 39.56, 36.12 |
+| Start-up peak frequency, ramp and enable cases (kHz) | | 3384, 3387 | 2917, 2910 | 4179, 4190 |
 | Bias start-up, enable case (us) | at most 50 | 1.16 | 1.40 | 1.06 |
-| Settle, high range (cycles) | at most 60 | 61, not met | 43 | 73, not met |
-| Excursion, high range (%) | at most 30 | 22.4 | 15.1 | 29.4 |
-| Settle, low range (cycles) | at most 60 | 17 | 18 | 21 |
-| Excursion, low range (%) | at most 30 | 3.9 | 1.8 | 2.9 |
-| Mismatch error, 3σ over both ranges, 100 samples each (%) | ±1.5 | -1.186 to +0.928 | | |
-| OTA offset σ, high and low range (mV, stretch) | at most 1 | 0.631, 0.879 | | |
-| Start-up, low range (us, the project's row, tt in CI) | at most 800 | no figure: the run stops at 330.2 us | | |
-| Integrator's start-up (us, tt in CI) | at most 100 | no figure: the run stops at 19.33 us | | |
+| Settle, high range (cycles) | at most 60 | 41 | 22 | 45 |
+| Excursion, high range (%) | at most 30 | 8.3 | 4.0 | 12.8 |
+| Settle, low range (cycles) | at most 60 | 19 | 24 | 21 |
+| Excursion, low range (%) | at most 30 | 0.22 | 0.21 | 0.21 |
+| Mismatch error, 3σ over both ranges, 100 samples each (%) | ±1.5 | -1.219 to +0.974 | | |
+| OTA offset σ, high and low range (mV, stretch) | at most 1 | 0.667, 0.931 | | |
+| Start-up, low range (us, the project's row, tt in CI) | at most 800 | 153.68 | | |
+| Integrator's start-up (us, tt in CI) | at most 100 | no figure: the run stops at 19.75 us | | |
 
 The drift figures are the null of the open frequency detector at each of the
 four points (-40 and 85 °C, 1.08 and 1.32 V) against its null at 1.2 V and
@@ -87,17 +85,17 @@ has not been run at those points; the two closed-loop figures that exist,
 whole runs of the closed-loop drift deck of commit 857fe80 on the core of
 commit b83d18d, before its lift node and shielded routing. The settle and excursion figures are the step bench's, which
 starts every corner from its near-lock state and waits for lock before the
-step. With the present bench (a current step at vctl across R_Z, 122 cycles after
-the step) the high range misses settle_high at tt and fast_hot (four attempts in
-`doc/attempts/settle_high.rst`). The peak period scatter is the largest
+step, a current step at vctl across R_Z, and runs 122 cycles after it. The
+OTA's faster mirror (the fourth attempt in `doc/attempts/settle_high.rst`)
+meets settle_high at every corner. The peak period scatter is the largest
 deviation of a period from a five-period moving average, which the accuracy's
 occasional 0.2 ns edge error sets (design notes).
 
-`make box` (the step bench at ff, 85 °C, 1.08 V and ss, -40 °C, 1.32 V) has
-not been run on this core with the present bench; on the OTA of the fourth
-attempt for settle_high it gave 50 and 28 cycles (high and low range) at the
-ff point and 36 cycles in the high range at the ss point (the recorded
-attempts for settle_high). This is listed in `signoff/pending`.
+`make box` (the step bench at ff, 85 °C, 1.08 V and ss, -40 °C, 1.32 V, on
+the benches and cells of commit 0ade299, run beside that CI run) met every
+step row: at ff, 85 °C, 1.08 V the high range settled in 50 cycles (excursion
+9.6 %) and the low range in 29 (0.27 %); at ss, -40 °C, 1.32 V the high
+range in 36 (6.3 %) and the low range in 19 (0.05 %).
 
 Block rows met at every corner in that run: bias_startup,
 share_time_constant, lag_match, rref_residual, ota_input_headroom, ota_gain,
@@ -108,7 +106,8 @@ tuning run at fast_hot stops in ngspice. The planted mirror fault (a finger
 dropped from one mirror unit) fails mirror_ratio. `doc/crossings.rst` has
 every block bench at the crossings of the specification's ranges, from before
 the OTA benches and the core's routing were reworked; their crossing figures
-since are in the design notes.
+since are in the design notes. `make corners` and `make startup-corners` have
+not been run on the OTA of commit 0ade299.
 
 ### Drawn core
 
@@ -130,18 +129,18 @@ units. The C and R hold paths are mirror images. The null is the clock
 frequency at which the OTA's output current averages zero, with the loop open
 and the bias and phase generator as transistors (bench `core_null`, the null
 bench of the whole circuit). Every figure here is from the clean-clone CI
-run of 2026-12-24 at 21:56 (commit 45977a1, `signoff run
+run of 2026-12-25 at 15:18 (commit 0ade299, `signoff run
 signoff/funtick_core.toml -j 2`), which ended in SIGNOFF PASS.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| High-range null (kHz) | 1981.16 | 1617.48 | 2462.70 |
-| Low-range null (kHz) | 247.769 | 202.372 | 307.980 |
-| Null ratio (7.96 to 8.04) | 7.9960 | 7.9926 | 7.9963 |
+| High-range null (kHz) | 1981.92 | 1617.82 | 2465.39 |
+| Low-range null (kHz, high-range null over ratio) | 247.773 | 202.440 | 308.068 |
+| Null ratio (7.96 to 8.04) | 7.9990 | 7.9916 | 8.0028 |
 | Plate capacitance spread (fF, at most 2) | 0.052 | 0.052 | 0.052 |
 
 DRC has no violation in the kit's KLayout deck, LVS matches 174 devices and
-13 ports, the extracted wiring is 4259 fF and the area is 0.293 mm²
+13 ports, the extracted wiring is 4264 fF and the area is 0.293 mm²
 (the same run). The null bench's operating points converge through gmin
 stepping from the initial conditions on vc and the holds. Mismatch is not
 simulated on the drawn core.
@@ -188,8 +187,9 @@ listed in `signoff/pending`, which CI prints, with its reason.
 Whole-circuit benches start near lock from initial conditions, except the
 start-up benches, and count output cycles. They share one accuracy,
 `bench/accuracy.inc`: trapezoidal integration, reltol 1e-4, trtol 7, and a
-largest step of 2 ns in the high range and 8 ns in the low range, the cure
-for the runs that stopped (design notes). trtol 7 was chosen by its edge
+largest step of 2 ns in both ranges, with which the Newton iterates that a
+step across a clock edge sends off stay at tens of volts rather than
+kilovolts (design notes). trtol 7 was chosen by its edge
 error against a gear reference at reltol 1e-5 and a 0.5 ns largest step:
 0.019 % rms period by period and 0.001 % on the mean of 16 periods, at 0.69
 of the CPU time of trtol 1 (the design notes' accuracy table names the
@@ -205,7 +205,7 @@ that never shows lock, or never comes within 1 % of its final frequency
 
 | Bench | Figures | Method |
 |---|---|---|
-| lock | f_high_khz, f_low_khz, range_ratio, power_uw, scatter_high_pct, scatter_low_pct | both ranges, 60 us and 250 us; mean over the last 16 locked cycles, refused unless the 16 before agree within 0.1 %; the period scatter about a five-period moving average |
+| lock | f_high_khz, f_low_khz, range_ratio, power_uw, scatter_high_pct, scatter_low_pct | both ranges, 25 us and 150 us from the corner's near-lock state; mean over the last 16 (high range) and 12 (low range) cycles, refused unless as many before agree within 0.1 %; the period scatter about a five-period moving average |
 | drift | f_point_khz, f_reference_khz, drift_pct | the detector's null at the row's supply and temperature, then at 1.2 V and 27 °C on the same process corner in the same deck |
 | null | f_null_high_khz, f_null_low_khz, null_ratio | the detector's null in both ranges at the corner's supply and temperature; goals hold it within 0.1 % of the lock at each corner |
 | drift_loop (outside CI) | f_point_khz, f_reference_khz, drift_pct | the closed loop from near-lock states that searches on a VCO copy find, 60 us and 250 us a run |
@@ -256,31 +256,32 @@ against a runaway run, at least twice the longest run measured.
 
 | Bench | Runs (corners) | Simulated time of one run | One run at tt (s) | All runs (s) |
 |---|---|---|---|---|
-| lock | 3 (tt, slow_cold, fast_hot), both ranges a run | 25 us high range, 150 us low range | 730 | 2173 |
-| startup | 3, two cases a run | ramp and enable cases to about 95 to 120 us, ended once the tail agrees | 2696 | 8156 |
-| step | 6 (three corners, two ranges) | copy search about 30 to 40 cycles of the VCO alone, loop 24 to 40 cycles to lock and 122 after the step | 1145 (high range) | 9098 |
-| drift | 24 (three corners, two ranges, four points) | the detector's null at the point and at 1.2 V and 27 °C, seven cycles a null | 87 | 2318 |
-| mismatch | 200 (tt, 100 samples a range) | operating points | 2 | 1636 |
-| null | 3 | seven cycles a range | 106 | 343 |
-| startup_low | 1 (tt) | up to its stop at 330 us | 918 | 918 |
-| soc_start | 1 (tt) | up to its stop at 19.3 us | 169 | 169 |
-| review_duty, vco_tune, phases_timing | 2 each (tt, both ranges) | block transients | 317, 132, 34 | 969 |
-| bias_start, leakage, mirror_ratio, ota_*, review_switch, rref_tc | 3 to 6 each | operating points and short transients | 0 to 11 | 110 |
+| lock | 3 (tt, slow_cold, fast_hot), both ranges a run | 25 us high range, 150 us low range | 1773 | 5289 |
+| startup | 3, two cases a run | ramp and enable cases to about 60 to 90 us, ended once the tail agrees | 2464 | 7039 |
+| step | 6 (three corners, two ranges) | copy search about 30 to 40 cycles of the VCO alone, loop 24 to 40 cycles to lock and 122 after the step | 1514 (high range), 3856 (low range) | 15984 |
+| drift | 24 (three corners, two ranges, four points) | the detector's null at the point and at 1.2 V and 27 °C, seven cycles a null | 197 | 3779 |
+| mismatch | 200 (tt, 100 samples a range) | operating points | 3 | 2071 |
+| null | 3 | seven cycles a range | 112 | 327 |
+| startup_low | 1 (tt) | to its end at 360 us | 1897 | 1897 |
+| soc_start | 1 (tt) | up to its stop at 19.75 us | 180 | 180 |
+| review_duty, vco_tune, phases_timing | 2 each (tt, both ranges) | block transients | 322, 165, 38 | 1068 |
+| bias_start, leakage, mirror_ratio, ota_*, review_switch, rref_tc | 3 to 6 each | operating points and short transients | 0 to 92 | 281 |
 
-The clean-clone `.ci/run` of 2026-12-25 at 11:52 (commit bb1b28d, SIGNOFF
+The clean-clone `.ci/run` of 2026-12-25 at 15:18 (commit 0ade299, SIGNOFF
 OPEN and PASS, empty HOME, `/usr/bin/time -v`, user and system time of every
-process that it started) took 61 min 9 s on eight cores and 430 single-core
-minutes. The machine was slower that day: the benches that did not change
-(drift, lock, null, startup, review_duty) took 1.8 to 1.9 times their spans
-in the run of 2026-12-24 at 21:56 (35 min 19 s and 211 single-core minutes),
-where the whole run of 22:52 (commit ab4439f) took 28 min 34 s and 179
-minutes. The step bench, now 122 cycles after each step, took 9098 s against
-3061 s, about 1.6 times its old share after that factor. Against the aims of
-30 minutes on eight cores and 200 single-core minutes the run is over on
-both, and the model bench of the next step needs about 20 minutes more;
-this is listed in `signoff/pending` (ci_time). The start-up runs (42 to 48
-minutes each on that machine) and the low-range step runs (29 to 35 minutes)
-set the run's length.
+process that it started) took 102 min 41 s on eight cores and 534 single-core
+minutes. `make box` ran its four step runs on the same machine for all but
+the last six minutes of it, so twelve runs shared eight cores and the spans
+above are longer than the runs' CPU time (they add up to 632 minutes); the
+drift runs, whose decks did not change, took 1.6 times their spans in the
+run of 11:52 (commit bb1b28d: 61 min 9 s and 430 single-core minutes). The
+low range's largest step is now 2 ns, as in the high range, which costs about
+1.9 times as much CPU a low-range microsecond as the former 8 ns (design
+notes). Against the aims of 30 minutes on eight cores and 200 single-core
+minutes the run is far over on both, and the model bench of the next step
+needs about 20 minutes more; this is listed in `signoff/pending` (ci_time).
+The low-range step runs (51 to 71 minutes each in that run) set the run's
+length: they start about half an hour in, after the drift and mismatch runs.
 
 The stacks that neither matching nor the drawing needs are single devices
 again (the VCO's reference and the bias start-up pull-up). The cells hold 246
