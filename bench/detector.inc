@@ -24,6 +24,9 @@ cwtf transfer 0 20f
 * bench clock through a kit buffer, loaded as the pin is; high from T/4 to 3T/4, so that every
 * multiple of the period falls in the middle of reset
 .param clock_period=0.5u clock_edge=1n
+* the source's breakpoints start every clock edge at a short step, so the low range's null keeps
+* a largest step of 8 ns (the high range's is the whole circuit's edge_step)
+.csparam null_step_low=8n
 vclock clock_source 0 pulse(0 {vdd} {clock_period/4 - clock_edge/2} {clock_edge} {clock_edge}
 + {clock_period/2 - clock_edge} {clock_period})
 xclock clk clock_source vdd 0 sg13g2_buf_1

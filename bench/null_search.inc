@@ -29,7 +29,7 @@ let null_trial = vector(2)
 let null_current = vector(2)
 let null_report = 0
 let null_slices = 1 + 7*null_range
-let null_step = edge_step + null_range*(edge_step_low - edge_step)
+let null_step = edge_step + null_range*(null_step_low - edge_step)
 let null_factor = null_factor_high + null_range*(null_factor_low - null_factor_high)
 let null_spread = null_spread_high + null_range*(null_spread_low - null_spread_high)
 let null_pole_c = null_pole_c_high + null_range*(null_pole_c_low - null_pole_c_high)

@@ -40,7 +40,8 @@ Systematic OTA offset from the turn-round mirror.
    diode and carried a third more current, a systematic offset of 5 mV (DC sweep). A
    cascode on the copy, biased like the output cascode, brings its drain to
    the loads' voltage, and the balance error fell to 0.3 mV at tt (ota_range
-prints it as balance_na, 0.47 nA at 1.44 uS).
+   prints it as balance_na, -0.47 nA at 1.44 uS in the clean-clone CI run of
+   2026-12-25 at 15:18).
 
 Assist leakage through an NMOS output mirror.
    The first pull-down assist drove a wide NMOS at out from a node held 20 mV
