@@ -274,8 +274,9 @@ minutes. `make box` ran its four step runs on the same machine for all but
 the last six minutes of it, so twelve runs shared eight cores and the spans
 above are longer than the runs' CPU time (they add up to 632 minutes); the
 drift runs, whose decks did not change, took 1.6 times their spans in the
-run of 11:52 (commit bb1b28d: 61 min 9 s and 430 single-core minutes). The
-low range's largest step is now 2 ns, as in the high range, which costs about
+run of 11:52 (commit bb1b28d: 61 min 9 s and 430 single-core minutes). A second clean-clone run at 17:12 (commit d7ce3f7, which renames the null's
+low-range step only), with the machine otherwise idle, gave the same
+figures in 81 min 34 s and 484 single-core minutes. The low range's largest step is now 2 ns, as in the high range, which costs about
 1.9 times as much CPU a low-range microsecond as the former 8 ns (design
 notes). Against the aims of 30 minutes on eight cores and 200 single-core
 minutes the run is far over on both, and the model bench of the next step
